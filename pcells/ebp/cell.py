@@ -1,0 +1,162 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from . import LIBRARY_NAME, library, plan
+from .draw import DBU, Plan, nm
+from .frame import (CONT, LAYERS, LEVEL1, LEVEL2, LEVEL3, NWELL_BOTTOM, NWELL_OVERHANG, PSD_BOTTOM,
+                    PSD_OVERHANG, PSD_TAP_HALF, PSD_TOP, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF,
+                    TRACK_HIGH, TRACK_LOW)
+from .rules import RULES as R
+
+LEVELS = {"L1": LEVEL1, "L2": LEVEL2, "L3": LEVEL3}
+ENDCAP = R.M1_c1
+HALF = CONT / 2
+
+
+class CellBuilder:
+    """One row cell: PCell instances, Metal1 and GatPoly wiring, frame, pins, flattened to one top cell."""
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.width = sites * SITE_WIDTH
+        self.wiring = Plan()
+        self.instances = []
+        self.pins = []
+
+    # PLACEMENT
+    def place(self, pcell, x, mirror_axis=None, **parameters):
+        placed = plan(pcell, **parameters)
+        if mirror_axis is not None:
+            placed = placed.mirrored(mirror_axis)
+        placed = placed.shifted(x)
+        self.instances.append((pcell, parameters, x, mirror_axis))
+        return placed
+
+    # METAL1
+    def riser(self, x, y0, y1):
+        """Vertical Metal1 of contact width centred on x."""
+        self.wiring.metal(x - HALF, min(y0, y1), x + HALF, max(y0, y1))
+
+    def diff_riser(self, terminal, y):
+        """From a diffusion contact to height y, with the contact's endcap on the far side."""
+        bottom, top = terminal.y - ENDCAP, terminal.y + CONT + ENDCAP
+        self.riser(terminal.x, min(bottom, y), max(top, y))
+
+    def join(self, lower, upper):
+        """One vertical wire from an nMOS contact to the pMOS contact above it."""
+        self.riser(lower.x, lower.y - ENDCAP, upper.y + CONT + ENDCAP)
+
+    def level_wire(self, level, x0, x1):
+        y = LEVELS[level]
+        self.wiring.metal(min(x0, x1), y, max(x0, x1), y + CONT)
+
+    def track(self, which, x0, x1):
+        y0, y1 = TRACK_LOW if which == "low" else TRACK_HIGH
+        self.wiring.metal(min(x0, x1), y0, max(x0, x1), y1)
+
+    def to_rail(self, terminal):
+        target = -RAIL_HALF if terminal.row == "n" else ROW_HEIGHT + RAIL_HALF
+        self.diff_riser(terminal, target)
+
+    # GATPOLY
+    def poly(self, x0, y0, x1, y1):
+        self.wiring.box("GatPoly", x0, y0, x1, y1)
+
+    def poly_contact(self, x, y, endcap="vertical"):
+        """Contact with its poly pad; y is the contact's lower edge or a level name."""
+        y = LEVELS.get(y, y) if isinstance(y, str) else y
+        pad = R.Cnt_d
+        self.wiring.contact(x, y)
+        self.poly(x - HALF - pad, y - pad, x + HALF + pad, y + CONT + pad)
+        self.contact_metal(x, y, endcap)
+
+    def contact_metal(self, x, y, endcap):
+        if endcap == "vertical":
+            self.wiring.metal(x - HALF, y - ENDCAP, x + HALF, y + CONT + ENDCAP)
+        elif endcap == "horizontal":
+            self.wiring.metal(x - HALF - ENDCAP, y, x + HALF + ENDCAP, y + CONT)
+        else:
+            raise ValueError(f"endcap {endcap!r} is neither vertical nor horizontal")
+
+    def gate_contact(self, gate, level, x=None, endcap="vertical"):
+        """Contact on a poly column at a channel level; x is the contact centre, default the column's.
+
+        endcap names the sides where Metal1 overhangs the contact (M1.c1): "vertical" for top and
+        bottom, "horizontal" for left and right."""
+        y = LEVELS[level]
+        x = gate.x if x is None else x
+        pad = R.Cnt_d
+        self.wiring.contact(x, y)
+        self.poly(x - HALF - pad, y - pad, x + HALF + pad, y + CONT + pad)
+        self.poly(min(gate.x0, x - HALF - pad), y - pad, max(gate.x1, x + HALF + pad), y + CONT + pad)
+        # Stretch the column into the channel when it stops short of the level.
+        if gate.y1 < y + CONT + pad:
+            self.poly(gate.x0, gate.y1, gate.x1, y + CONT + pad)
+        if gate.y0 > y - pad:
+            self.poly(gate.x0, y - pad, gate.x1, gate.y0)
+        self.contact_metal(x, y, endcap)
+        return x
+
+    # PINS
+    def pin(self, name, x0, y0, x1, y1):
+        self.pins.append((name, x0, y0, x1, y1))
+
+    # FRAME
+    def frame(self, target):
+        w = self.width
+        target.box("prBoundary", 0, 0, w, ROW_HEIGHT)
+        for y in (0.0, ROW_HEIGHT):
+            target.box("Metal1", 0, y - RAIL_HALF, w, y + RAIL_HALF)
+            target.box("Activ", 0, y - TAP_HALF, w, y + TAP_HALF)
+            for index in range(int(round(w / SITE_WIDTH))):
+                target.contact(SITE_WIDTH * index + SITE_WIDTH / 2, y - HALF)
+        target.box("pSD", -PSD_OVERHANG, -PSD_TAP_HALF, w + PSD_OVERHANG, PSD_TAP_HALF)
+        target.box("pSD", -PSD_OVERHANG, PSD_BOTTOM, w + PSD_OVERHANG, PSD_TOP)
+        target.box("NWell", -NWELL_OVERHANG, NWELL_BOTTOM, w + NWELL_OVERHANG, ROW_HEIGHT + TAP_HALF + NWELL_OVERHANG)
+        self.pins.append(("VSS", 0, -RAIL_HALF, w, RAIL_HALF))
+        self.pins.append(("VDD", 0, ROW_HEIGHT - RAIL_HALF, w, ROW_HEIGHT + RAIL_HALF))
+
+    # OUTPUT
+    def build(self):
+        layout = db.Layout()
+        layout.dbu = DBU
+        library()
+        top = layout.create_cell(self.name)
+        for pcell, parameters, x, mirror_axis in self.instances:
+            variant = layout.create_cell(pcell, LIBRARY_NAME, parameters)
+            if variant is None:
+                raise RuntimeError(f"library {LIBRARY_NAME} has no PCell {pcell}")
+            if mirror_axis is None:
+                trans = db.Trans(0, False, nm(x), 0)
+            else:
+                trans = db.Trans(2, True, nm(2 * mirror_axis + x), 0)
+            top.insert(db.CellInstArray(variant.cell_index(), trans))
+        shapes = Plan()
+        self.frame(shapes)
+        shapes.shapes += self.wiring.shapes
+        shapes.draw(layout, top)
+        pin_layer = layout.layer(*LAYERS["Metal1.pin"])
+        text_layer = layout.layer(*LAYERS["Metal1.text"])
+        for name, x0, y0, x1, y1 in self.pins:
+            top.shapes(pin_layer).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+            text = db.Text(name, db.Trans(nm((x0 + x1) / 2), nm((y0 + y1) / 2)))
+            top.shapes(text_layer).insert(text)
+        top.flatten(-1, True)
+        for layer in layout.layer_indexes():
+            region = db.Region(top.shapes(layer))
+            if layer == text_layer:
+                continue
+            top.shapes(layer).clear()
+            top.shapes(layer).insert(region.merged())
+        for cell in list(layout.each_cell()):
+            if cell.cell_index() != top.cell_index():
+                layout.delete_cell(cell.cell_index())
+        return layout, top
+
+    def write(self, path):
+        layout, top = self.build()
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(path))
+        return path

@@ -1,0 +1,154 @@
+import klayout.db as db
+
+from .frame import CONT, LAYERS
+from .rules import RULES as R
+
+DBU = 0.001
+
+
+def nm(value):
+    return int(round(value / DBU))
+
+
+class Plan:
+    """Shapes in um by layer, with the terminal positions that the same code placed."""
+
+    def __init__(self):
+        self.shapes = []
+        self.terminals = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        if layer not in LAYERS:
+            raise KeyError(f"unknown layer {layer}")
+        self.shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def contact(self, x, y):
+        half = CONT / 2
+        self.box("Cont", x - half, y, x + half, y + CONT)
+
+    def metal(self, x0, y0, x1, y1):
+        self.box("Metal1", x0, y0, x1, y1)
+
+    def shifted(self, dx, dy=0.0):
+        moved = Plan()
+        moved.shapes = [(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy) for layer, x0, y0, x1, y1 in self.shapes]
+        moved.terminals = {name: term.shifted(dx, dy) for name, term in self.terminals.items()}
+        return moved
+
+    def mirrored(self, axis):
+        flipped = Plan()
+        flipped.shapes = [(layer, 2 * axis - x1, y0, 2 * axis - x0, y1) for layer, x0, y0, x1, y1 in self.shapes]
+        flipped.terminals = {name: term.mirrored(axis) for name, term in self.terminals.items()}
+        return flipped
+
+    def extent(self, layer="Activ"):
+        boxes = [s for s in self.shapes if s[0] == layer]
+        return min(b[1] for b in boxes), max(b[3] for b in boxes)
+
+    def draw(self, layout, cell):
+        for layer, x0, y0, x1, y1 in self.shapes:
+            index = layout.layer(*LAYERS[layer])
+            cell.shapes(index).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+
+
+class Terminal:
+    """A diffusion contact (x is its centre, y its lower edge) or a gate column (x0, x1)."""
+
+    def __init__(self, kind, x, y=None, row=None, x0=None, x1=None, y0=None, y1=None):
+        self.kind, self.x, self.y, self.row = kind, x, y, row
+        self.x0, self.x1, self.y0, self.y1 = x0, x1, y0, y1
+
+    def shifted(self, dx, dy):
+        def move(value, step):
+            return None if value is None else value + step
+        return Terminal(self.kind, move(self.x, dx), move(self.y, dy), self.row,
+                        move(self.x0, dx), move(self.x1, dx), move(self.y0, dy), move(self.y1, dy))
+
+    def mirrored(self, axis):
+        def flip(value):
+            return None if value is None else 2 * axis - value
+        x0, x1 = flip(self.x1), flip(self.x0)
+        return Terminal(self.kind, flip(self.x), self.y, self.row, x0, x1, self.y0, self.y1)
+
+    def __repr__(self):
+        if self.kind == "gate":
+            return f"gate({self.x0:.3f}..{self.x1:.3f}, {self.y0:.3f}..{self.y1:.3f})"
+        return f"{self.kind}({self.x:.3f}, {self.y:.3f}, {self.row})"
+
+
+def diffusion(name, contact_y=None, span=None):
+    return ("d", name, contact_y, span)
+
+
+def gate(name, length, width):
+    return ("g", name, length, width)
+
+
+def strip(plan, row, x, segments, edge):
+    """Draw diffusion and gates from x, each gate with its own device width.
+
+    edge is the y of the row's fixed edge: the nMOS top or the pMOS bottom, so that every
+    device of a row meets the channel at the same place."""
+    if not segments or segments[0][0] != "d" or segments[-1][0] != "d":
+        raise ValueError("a strip starts and ends with diffusion")
+    sign = -1 if row == "n" else 1
+    spans = []
+    for index, segment in enumerate(segments):
+        if segment[0] != "d":
+            continue
+        _, name, contact_y, span = segment
+        first, last = index == 0, index == len(segments) - 1
+        if contact_y is None:
+            if first or last:
+                least, rule = R.Act_c, "Act_c"
+            else:
+                least, rule = R.Gat_b, "Gat_b"
+        else:
+            least = (R.Cnt_c if first else R.Cnt_f) + CONT + (R.Cnt_c if last else R.Cnt_f)
+            rule = "Cnt_f"
+        span = least if span is None else span
+        R.require(span, rule, f"diffusion {name} span", least=least)
+        spans.append(span)
+
+    cursor = x
+    gates = []
+    regions = []
+    for index, segment in enumerate(segments):
+        if segment[0] == "d":
+            _, name, contact_y, _ = segment
+            span = spans[len(regions)]
+            first, last = index == 0, index == len(segments) - 1
+            if first:
+                centre = cursor + span - R.Cnt_f - CONT / 2
+            elif last:
+                centre = cursor + R.Cnt_f + CONT / 2
+            else:
+                centre = cursor + span / 2
+            if contact_y is not None:
+                plan.contact(centre, contact_y)
+                plan.terminals[name] = Terminal("diff", centre, contact_y, row)
+            regions.append((cursor, cursor + span))
+            cursor += span
+        else:
+            _, name, length, width = segment
+            R.require(length, "Gat_a", f"gate {name} length")
+            R.require(width, "Act_a", f"gate {name} width")
+            far = edge + sign * width
+            y0, y1 = min(edge, far) - R.Gat_c, max(edge, far) + R.Gat_c
+            plan.box("GatPoly", cursor, y0, cursor + length, y1)
+            plan.terminals[name] = Terminal("gate", cursor + length / 2, row=row, x0=cursor,
+                                            x1=cursor + length, y0=y0, y1=y1)
+            gates.append((cursor, cursor + length, width))
+            cursor += length
+
+    for index, (g0, g1, width) in enumerate(gates):
+        left, right = regions[index], regions[index + 1]
+        x0, x1 = left[0], right[1]
+        # A taller device stops short of its shorter neighbour's gate (Gat.d).
+        if index > 0 and gates[index - 1][2] < width:
+            x0 = gates[index - 1][1] + R.Gat_d
+        if index + 1 < len(gates) and gates[index + 1][2] < width:
+            x1 = gates[index + 1][0] - R.Gat_d
+        far = edge + sign * width
+        plan.box("Activ", x0, min(edge, far), x1, max(edge, far))
+    return cursor

@@ -1,0 +1,201 @@
+import klayout.db as db
+
+from .draw import Plan, Terminal, diffusion, gate, strip
+from .frame import N_INNER, N_OUTER, N_ROOM, N_TOP, P_BOTTOM, P_INNER, P_OUTER, P_ROOM
+from .rules import RULES as R
+from .rules import RuleError
+
+CONTACT_Y = {
+    ("n", "inner"): N_INNER,
+    ("n", "outer"): N_OUTER,
+    ("p", "inner"): P_INNER,
+    ("p", "outer"): P_OUTER,
+}
+
+
+def edge(row):
+    return N_TOP if row == "n" else P_BOTTOM
+
+
+def check_width(row, width, what):
+    R.require(width, "Act_a", what)
+    R.require(width, "Cnt_c", what, least=R.Cnt_a + 2 * R.Cnt_c)
+    if row == "n" and width > N_ROOM + 1e-9:
+        raise RuleError(f"pSD.j: {what} = {width:g} um leaves under {R.pSD_j:g} um from the tap's pSD")
+    if row == "p" and width > P_ROOM + 1e-9:
+        raise RuleError(f"pSD.i: {what} = {width:g} um leaves under {R.pSD_i:g} um of pSD above the gate")
+
+
+def contact_y(row, side, width):
+    if side not in ("inner", "outer"):
+        raise ValueError(f"contact side {side!r} is neither inner nor outer")
+    room = N_ROOM if row == "n" else P_ROOM
+    if side == "outer" and width < room - 1e-9:
+        raise RuleError(f"Cnt.c: an outer contact needs the full row, width {room:g} um, not {width:g} um")
+    return CONTACT_Y[(row, side)]
+
+
+def bridge(plan, name, lower, upper):
+    """Join an nMOS and a pMOS gate of one column into one poly column."""
+    n, p = plan.terminals.pop(lower), plan.terminals.pop(upper)
+    if abs(n.x0 - p.x0) > 1e-9 or abs(n.x1 - p.x1) > 1e-9:
+        raise ValueError(f"gate {name} is not one column")
+    plan.box("GatPoly", n.x0, n.y1, n.x1, p.y0)
+    plan.terminals[name] = Terminal("gate", n.x, row="np", x0=n.x0, x1=n.x1, y0=n.y0, y1=p.y1)
+
+
+def check_length(length, what):
+    R.require(length, "Gat_a", what)
+
+
+# TG PAIR
+def tg_pair(wn, wp, l, fingers=1, a_side="inner", b_side="inner"):
+    check_width("n", wn, "wn")
+    check_width("p", wp, "wp")
+    check_length(l, "l")
+    if fingers != int(fingers) or fingers < 1:
+        raise ValueError(f"fingers = {fingers} is not a whole number of at least 1")
+    plan = Plan()
+    for row, width, gate_name in (("n", wn, "C"), ("p", wp, "CB")):
+        segments = [diffusion(f"A.{row}", contact_y(row, a_side, width))]
+        for index in range(1, int(fingers) + 1):
+            name = "B" if index % 2 else "A"
+            side = b_side if name == "B" else a_side
+            suffix = "" if index < 2 else f"{index // 2 + 1}"
+            segments.append(gate(f"{gate_name}{index if fingers > 1 else ''}", l, width))
+            segments.append(diffusion(f"{name}{suffix}.{row}", contact_y(row, side, width)))
+        strip(plan, row, 0.0, segments, edge(row))
+    return plan
+
+
+# PASS-TRANSISTOR XOR
+def pt_xor(wn, wp, l, sense="xnor"):
+    check_width("n", wn, "wn")
+    check_width("p", wp, "wp")
+    check_length(l, "l")
+    if sense not in ("xnor", "xor"):
+        raise ValueError(f"sense {sense!r} is neither xnor nor xor")
+    plan = Plan()
+    middle = 2 * R.Cnt_f + R.Cnt_a
+    # Pass devices in one row with the output between them, the series stack in the other.
+    pass_row, stack_row = ("n", "p") if sense == "xnor" else ("p", "n")
+    out = "xn" if sense == "xnor" else "x"
+    rail = "VDD" if stack_row == "p" else "VSS"
+    width = {"n": wn, "p": wp}
+    strip(plan, pass_row, 0.0, [
+        diffusion(f"B.{pass_row}", contact_y(pass_row, "inner", width[pass_row])),
+        gate(f"A.{pass_row}", l, width[pass_row]),
+        diffusion(f"{out}.{pass_row}", contact_y(pass_row, "outer", width[pass_row])),
+        gate(f"B.{pass_row}g", l, width[pass_row]),
+        diffusion(f"A.{pass_row}d", contact_y(pass_row, "inner", width[pass_row])),
+    ], edge(pass_row))
+    strip(plan, stack_row, 0.0, [
+        diffusion(rail, contact_y(stack_row, "inner", width[stack_row])),
+        gate(f"A.{stack_row}", l, width[stack_row]),
+        diffusion("stack", None, span=middle),
+        gate(f"B.{stack_row}g", l, width[stack_row]),
+        diffusion(f"{out}.{stack_row}", contact_y(stack_row, "inner", width[stack_row])),
+    ], edge(stack_row))
+    bridge(plan, "A", "A.n", "A.p")
+    bridge(plan, "B", "B.ng", "B.pg")
+    plan.terminals["A.diff"] = plan.terminals.pop(f"A.{pass_row}d")
+    plan.terminals["B.diff"] = plan.terminals.pop(f"B.{pass_row}")
+    return plan
+
+
+# INVERTER WITH OPTIONAL KEEPER
+def inverter(wn, wp, l, keeper_w=0.0, keeper_l=0.0, keeper_rail="VDD"):
+    check_width("n", wn, "wn")
+    check_width("p", wp, "wp")
+    check_length(l, "l")
+    plan = Plan()
+    keeper = keeper_w > 0
+    if keeper_rail not in ("VDD", "VSS"):
+        raise ValueError(f"keeper rail {keeper_rail!r} is neither VDD nor VSS")
+    keeper_row = "p" if keeper_rail == "VDD" else "n"
+    if keeper:
+        check_width(keeper_row, keeper_w, "keeper_w")
+        check_length(keeper_l, "keeper_l")
+    rails = {"n": "VSS", "p": "VDD"}
+    width = {"n": wn, "p": wp}
+    start = {}
+    for row in ("n", "p"):
+        segments = []
+        if keeper and row == keeper_row:
+            segments += [diffusion("K", contact_y(row, "inner", keeper_w)),
+                         gate("KG", keeper_l, keeper_w)]
+            segments.append(diffusion(rails[row], contact_y(row, "inner", width[row]),
+                                      span=2 * R.Cnt_f + R.Cnt_a))
+        else:
+            segments.append(diffusion(rails[row], contact_y(row, "inner", width[row])))
+        segments += [gate(f"A.{row}", l, width[row]),
+                     diffusion(f"Y.{row}", contact_y(row, "inner", width[row]))]
+        start[row] = segments
+    offset = 0.0
+    if keeper:
+        offset = keeper_l + 2 * R.Cnt_f + R.Cnt_a
+    for row in ("n", "p"):
+        x = 0.0 if (keeper and row == keeper_row) else offset
+        strip(plan, row, x, start[row], edge(row))
+    bridge(plan, "A", "A.n", "A.p")
+    return plan
+
+
+# PCELL DECLARATIONS
+class PlannedCell(db.PCellDeclarationHelper):
+    planner = None
+    names = ()
+
+    def arguments(self):
+        return {name: getattr(self, name) for name in self.names}
+
+    def display_text_impl(self):
+        values = ", ".join(f"{name}={getattr(self, name)}" for name in self.names)
+        return f"{type(self).__name__}({values})"
+
+    def produce_impl(self):
+        type(self).planner(**self.arguments()).draw(self.layout, self.cell)
+
+
+class TgPair(PlannedCell):
+    planner = staticmethod(tg_pair)
+    names = ("wn", "wp", "l", "fingers", "a_side", "b_side")
+
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeDouble, "nMOS width (um)", default=0.58)
+        self.param("wp", self.TypeDouble, "pMOS width (um)", default=0.97)
+        self.param("l", self.TypeDouble, "Gate length (um)", default=0.13)
+        self.param("fingers", self.TypeInt, "Fingers", default=1)
+        self.param("a_side", self.TypeString, "Contact of A (inner or outer)", default="inner")
+        self.param("b_side", self.TypeString, "Contact of B (inner or outer)", default="inner")
+
+
+class PtXor(PlannedCell):
+    planner = staticmethod(pt_xor)
+    names = ("wn", "wp", "l", "sense")
+
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeDouble, "nMOS width (um)", default=0.58)
+        self.param("wp", self.TypeDouble, "pMOS width (um)", default=0.97)
+        self.param("l", self.TypeDouble, "Gate length (um)", default=0.13)
+        self.param("sense", self.TypeString, "Sense (xnor or xor)", default="xnor")
+
+
+class Inverter(PlannedCell):
+    planner = staticmethod(inverter)
+    names = ("wn", "wp", "l", "keeper_w", "keeper_l", "keeper_rail")
+
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeDouble, "nMOS width (um)", default=0.58)
+        self.param("wp", self.TypeDouble, "pMOS width (um)", default=0.97)
+        self.param("l", self.TypeDouble, "Gate length (um)", default=0.13)
+        self.param("keeper_w", self.TypeDouble, "Keeper width (um), 0 for none", default=0.0)
+        self.param("keeper_l", self.TypeDouble, "Keeper length (um)", default=0.5)
+        self.param("keeper_rail", self.TypeString, "Keeper rail (VDD or VSS)", default="VDD")
+
+
+PLANNERS = {"tg_pair": tg_pair, "pt_xor": pt_xor, "inverter": inverter}
+DECLARATIONS = {"tg_pair": TgPair, "pt_xor": PtXor, "inverter": Inverter}

@@ -1,0 +1,2 @@
+cell = "ebp_garbled"
+inputs = ["A", "B"
