@@ -68,6 +68,7 @@ STATIC_CORNERS = CORNERS + [("tt", 1.20, 25)]
 
 # CHECK LIMITS
 RECOVERED = 0.95
+RECOVERY_TIME = 5e-9
 WRITTEN = 0.10
 WRITE_TIME = 1e-9
 LOGIC_MARGIN = 0.10
@@ -126,7 +127,7 @@ def deck(bench, sizes, corner, vdd, temp, seed):
         f".lib cornerMOSlv.lib {library}",
         f".option seed={seed or 1}",
         f".temp {temp}",
-        f".param vdd={vdd}",
+        f".param vdd={vdd} recovery_time={RECOVERY_TIME} write_time={WRITE_TIME} write_level={WRITTEN}",
         f".include {CELL}",
         ".subckt dut X A B VDD VSS",
         f"X1 X A B VDD VSS ebp_xor2_1 {parameters}",
