@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here each finding of the design review of the first plan and of its second review, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+We keep here each finding of the design review of the first plan, of its second review and of the review of the nine-transistor XOR, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ We keep here each finding of the design review of the first plan and of its seco
    * - R4
      - PT XNOR node fails slow and cold
      - high
-     - skewed inverter and keeper, sized by cells/ebp_xor2_1/sizing
-     - spec rows not built (plan:spec:xn_high, xn_write, static_current)
+     - keeper and restoring inverter, then the output stack of S4, sized by cells/ebp_xor2_1/sizing
+     - spec rows xn_high, xn_write and static_current
    * - R5
      - slice XOR took inputs on diffusion
      - medium
@@ -51,18 +51,33 @@ We keep here each finding of the design review of the first plan and of its seco
      - medium
      - counter reset by rst_n
      - proof block not built
-   * - 6.1
-     - xn_high starts from A = B = 0 and has no mismatch or skewed corner
+   * - S1 (second review, case 1)
+     - xn_high started from A = B = 0, where xn is already high, and had no mismatch or skewed corner
      - high
-     - start from A != B, mismatch in ss and sf at 1.08 V, -40 C and 125 C
-     - plan:spec:xn_high, plan:spec:xn_write; the sizing sweep saw samples stuck at 0.54 VDD
-   * - 6.2
-     - no timing limit at ss, 1.08 V, -40 C
+     - start from A != B, 30 mismatch samples in ss and sf at 1.08 V, -40 C and 125 C, and xn_write also in fs at 1.08 V and ff at 1.32 V
+     - spec rows xn_high (benches/xor_high.sp) and xn_write (benches/xor_write.sp)
+   * - S2 (second review, case 2)
+     - no timing limit at ss, 1.08 V, -40 C, where the XOR is slowest
      - high
-     - a row against the slow Liberty's delay
-     - plan:spec:xor_cold_delay
-   * - 6.3
-     - largest delay over side states hides hold
+     - row xor_cold_delay against the slow Liberty at 0.3294 ns and 64.8 fF
+     - spec row xor_cold_delay, pending until the Liberty exists; benches/xor_cold.sp measures the cold and hot delays meanwhile
+   * - S3 (second review, case 3)
+     - the largest delay over side states hides hold violations
      - high
-     - one `when` arc per side state
-     - plan:char:side_state_arcs
+     - arcs whose side states differ by more than 5 % get one `when` arc each
+     - characteriser not built (plan:char:side_state_arcs)
+   * - S4
+     - the six-transistor module cannot make X fall in time at ss, 1.08 V, -40 C at any size
+     - high
+     - an nMOS series stack from X to VSS gated by A and B, nine transistors
+     - benches/xor_probe.sp beside sg13g2_xor2_1, spec rows xn_high and xn_write, cells/ebp_xor2_1/sizing
+   * - S5
+     - xor_cold_delay is hard by nature, with the stack arcs slower cold than hot
+     - high
+     - none to the row; the sizing aims at it and a miss stays pending with its measured values
+     - benches/xor_cold.sp, the cold and hot table of the sizing report, signoff/pending
+   * - S6
+     - static current read 5 ns after an edge saw the stack's middle node still charging
+     - medium
+     - operating point in each input state, with sg13g2_xor2_1 in the same deck as the reference
+     - spec row static_current (benches/xor_static.sp)

@@ -102,9 +102,44 @@ def test_keeper_just_under_gat_a():
         draw("inverter", keeper_w=0.30, keeper_l=RULES.Gat_a - STEP)
 
 
-def test_keeper_width_just_under_a_contact():
+def test_keeper_narrower_than_its_contacts():
+    draw("inverter", keeper_w=RULES.Act_a, keeper_l=RULES.Gat_a)
+    with pytest.raises(RuleError, match=r"^Act\.a"):
+        draw("inverter", keeper_w=RULES.Act_a - STEP, keeper_l=0.5)
+    with pytest.raises(RuleError, match=r"^pSD\.i"):
+        draw("inverter", keeper_w=P_ROOM + STEP, keeper_l=0.5)
+
+
+# OUTPUT STACK OF THE INVERTER
+def test_stack_width_limits():
+    draw("inverter", stack_w=MIN_CONTACTED)
+    draw("inverter", stack_w=N_ROOM)
     with pytest.raises(RuleError, match=r"^Cnt\.c"):
-        draw("inverter", keeper_w=MIN_CONTACTED - STEP, keeper_l=0.5)
+        draw("inverter", stack_w=MIN_CONTACTED - STEP)
+    with pytest.raises(RuleError, match=r"^Act\.a"):
+        draw("inverter", stack_w=RULES.Act_a - STEP)
+    with pytest.raises(RuleError, match=r"^pSD\.j"):
+        draw("inverter", stack_w=N_ROOM + STEP)
+    with pytest.raises(RuleError, match=r"^grid"):
+        draw("inverter", stack_w=0.58 + STEP / 2)
+
+
+def test_stack_middle_just_under_gat_b():
+    draw("inverter", stack_w=0.58, stack_tail=RULES.Gat_b)
+    with pytest.raises(RuleError, match=r"^Gat\.b"):
+        draw("inverter", stack_w=0.58, stack_tail=RULES.Gat_b - STEP)
+
+
+def test_stack_and_keeper_to_vss_do_not_share_the_row():
+    with pytest.raises(ValueError, match="no room for the stack"):
+        draw("inverter", stack_w=0.58, keeper_w=0.3, keeper_l=0.5, keeper_rail="VSS")
+
+
+# NARROW PASS ROW
+def test_output_contact_can_sit_inside_a_narrow_pass_row():
+    draw("pt_xor", wn=MIN_CONTACTED, out_side="inner")
+    with pytest.raises(ValueError, match="contact side"):
+        draw("pt_xor", out_side="middle")
 
 
 def test_garbled_choices_fail():

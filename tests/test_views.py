@@ -59,12 +59,15 @@ def test_lef_step_fails_on_a_missing_gds(tmp_path):
 
 
 # PCELL LIBRARY
-@pytest.mark.parametrize("name, parameters", [
-    ("tg_pair", {"wn": 0.30, "wp": 0.30, "fingers": 2}),
-    ("pt_xor", {"wn": 0.58, "wp": 0.97}),
-    ("inverter", {"wn": 0.30, "wp": 0.97, "keeper_w": 0.30, "keeper_l": 1.0}),
+@pytest.mark.parametrize("name, parameters, expected", [
+    ("tg_pair", {"wn": 0.30, "wp": 0.30, "fingers": 2}, 4),
+    ("pt_xor", {"wn": 0.58, "wp": 0.97}, 4),
+    ("pt_xor", {"wn": 0.30, "wp": 0.30, "out_side": "inner"}, 4),
+    ("inverter", {"wn": 0.30, "wp": 0.97, "keeper_w": 0.30, "keeper_l": 1.0}, 3),
+    ("inverter", {"wn": 0.58, "wp": 0.50, "keeper_w": 0.15, "keeper_l": 0.13, "stack_w": 0.58,
+                  "stack_tail": 0.35}, 5),
 ])
-def test_library_draws_each_pcell(name, parameters):
+def test_library_draws_each_pcell(name, parameters, expected):
     library()
     layout = db.Layout()
     variant = layout.create_cell(name, "EBP", parameters)
@@ -72,7 +75,6 @@ def test_library_draws_each_pcell(name, parameters):
     activ = layout.layer(*LAYERS["Activ"])
     poly = layout.layer(*LAYERS["GatPoly"])
     gates = db.Region(variant.begin_shapes_rec(activ)) & db.Region(variant.begin_shapes_rec(poly))
-    expected = {"tg_pair": 4, "pt_xor": 4, "inverter": 3}[name]
     assert gates.count() == expected
 
 

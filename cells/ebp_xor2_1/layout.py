@@ -3,83 +3,109 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "pcells"))
 
+from ebp import plan  # noqa: E402
 from ebp.cell import CellBuilder  # noqa: E402
-from ebp.frame import LEVEL1, LEVEL2, LEVEL3, TRACK_LOW  # noqa: E402
+from ebp.frame import LEVEL1, LEVEL2, LEVEL3, POLY_MID, TRACK_LOW  # noqa: E402
 from ebp.rules import RULES as R  # noqa: E402
 
 # SIZES
-PASS_WN = 0.58
-STACK_WP = 0.50
-INVERTER_WN = 0.58
-INVERTER_WP = 0.50
+PASS_WN = 0.30
+PULLUP_WP = 0.97
+INVERTER_WN = 0.50
+INVERTER_WP = 0.97
 KEEPER_W = 0.30
 KEEPER_L = 0.50
+STACK_WN = 0.58
 LENGTH = 0.13
 
-SITES = 8
-ORIGIN = 0.20
+HALF = R.Cnt_a / 2
+PAD = HALF + R.Cnt_d
+PITCH = HALF + R.M1_b + HALF
+
+# The stack's middle node is stretched so that the contact on its output gate fits beside
+# the X riser with its poly pad clear of the rail gate.
+STACK_TAIL = max(R.Gat_b, round((PITCH + PAD + R.Gat_b - (R.Cnt_f + HALF) - LENGTH) / R.grid) * R.grid)
 
 
-def build():
-    cell = CellBuilder("ebp_xor2_1", SITES)
-    space = R.M1_b
-    half = R.Cnt_a / 2
+def build(pass_wn=PASS_WN, pullup_wp=PULLUP_WP, inverter_wn=INVERTER_WN, inverter_wp=INVERTER_WP,
+          keeper_w=KEEPER_W, keeper_l=KEEPER_L, stack_wn=STACK_WN):
+    cell = CellBuilder("ebp_xor2_1")
 
-    # DEVICES
-    xor = cell.place("pt_xor", ORIGIN, wn=PASS_WN, wp=STACK_WP, l=LENGTH, sense="xnor")
-    t = xor.terminals
-    stack_end = t["xn.p"].x + half + R.Cnt_c
-    if abs(KEEPER_W - STACK_WP) < 1e-9:
-        # The keeper's drain shares the stack's output diffusion.
-        inverter_x = t["xn.p"].x - (R.Cnt_c + half)
-    else:
-        inverter_x = stack_end + R.Act_b
-    inv = cell.place("inverter", inverter_x, wn=INVERTER_WN, wp=INVERTER_WP, l=LENGTH,
-                     keeper_w=KEEPER_W, keeper_l=KEEPER_L, keeper_rail="VDD")
-    v = inv.terminals
+    # PASS-TRANSISTOR XNOR
+    # Mirrored, so that A's diffusion is on the left and B's on the right.
+    xn_riser = R.M1_b / 2 + HALF
+    xnor_sizes = dict(wn=pass_wn, wp=pullup_wp, l=LENGTH, sense="xnor", out_side="inner")
+    alone = plan("pt_xor", **xnor_sizes)
+    xnor_x = max(xn_riser + PITCH + alone.terminals["A.diff"].x, R.Act_b / 2 + alone.extent()[1])
+    xnor = cell.place("pt_xor", xnor_x, mirror_axis=0.0, **xnor_sizes)
+    t = xnor.terminals
+
+    # INVERTER, KEEPER AND STACK
+    # Left of the keeper's gate, at jumper_x, xn climbs to the keeper's drain and drops into
+    # a poly jumper to the inverter's gate.
+    stage_sizes = dict(wn=inverter_wn, wp=inverter_wp, l=LENGTH, keeper_w=keeper_w, keeper_l=keeper_l,
+                       stack_w=stack_wn, stack_tail=STACK_TAIL)
+    alone = plan("inverter", **stage_sizes)
+    jumper = alone.terminals["KG"].x0 - R.Gat_b - PAD
+    stage_x = max(
+        xnor.extent(row="n")[1] + R.Act_b - alone.extent(row="n")[0],
+        xnor.extent(row="p")[1] + R.Act_b - alone.extent(row="p")[0],
+        t["B.diff"].x + PITCH - alone.terminals["VSS.stack"].x,
+        t["VDD"].x + PITCH - jumper,
+        t["A"].x1 + R.Gat_b + PAD - jumper,
+    )
+    v = cell.place("inverter", stage_x, **stage_sizes).terminals
+    jumper_x = jumper + stage_x
 
     # RAILS
     cell.to_rail(t["VDD"])
     cell.to_rail(v["VDD"])
     cell.to_rail(v["VSS"])
-
-    # INPUT A ON LEVEL 1
-    a_contact = t["B.diff"].x + half + space + half
-    cell.diff_riser(t["A.diff"], LEVEL1 + R.Cnt_a)
-    cell.level_wire("L1", a_contact - half, t["A.diff"].x + half)
-    cell.gate_contact(t["A"], "L1", x=a_contact)
-    cell.pin("A", t["A.diff"].x - half, LEVEL1, t["A.diff"].x + half, LEVEL1 + R.Cnt_a)
-
-    # INPUT B ON LEVEL 2
-    # B's contact sits between the tops of the A riser and the bottom of the xn riser above it.
-    cell.diff_riser(t["B.diff"], LEVEL2 + R.Cnt_a)
-    cell.level_wire("L2", t["B.diff"].x - half, t["B"].x)
-    cell.gate_contact(t["B"], "L2", endcap="horizontal")
-    cell.pin("B", t["B.diff"].x - half, LEVEL2, t["B.diff"].x + half, LEVEL2 + R.Cnt_a)
+    cell.to_rail(v["VSS.stack"])
 
     # NODE XN
-    # The pass devices' output leaves along the track under the nMOS row and climbs in the
-    # gap before the inverter, so it never crosses the A and B wires.
-    riser_x = t["A.diff"].x + half + space + half
-    if v["K"].x - t["xn.p"].x > 1e-9:
-        riser_x = max(riser_x, v["K"].x)
-    cell.diff_riser(t["xn.n"], TRACK_LOW[0])
-    cell.track("low", t["xn.n"].x - half, riser_x + half)
-    cell.riser(riser_x, TRACK_LOW[0], LEVEL3 + R.Cnt_a)
+    # The pass devices' output drops to the track under the nMOS row and climbs at the left
+    # wall, then runs on level 3 over the XNOR to its pMOS drain and the keeper's drain.
+    cell.diff_riser(t["xn.n"], TRACK_LOW[0], endcap="horizontal")
+    cell.track("low", xn_riser - HALF, t["xn.n"].x + HALF)
+    cell.riser(xn_riser, TRACK_LOW[0], LEVEL3 + R.Cnt_a)
     cell.diff_riser(t["xn.p"], LEVEL3)
-    cell.diff_riser(v["K"], LEVEL3)
-    cell.level_wire("L3", t["xn.p"].x - half, max(riser_x, v["K"].x) + half)
-    inverter_contact = v["Y.p"].x - half - space - half
-    cell.level_wire("L2", riser_x - half, inverter_contact)
-    cell.gate_contact(v["A"], "L2", x=inverter_contact)
+    cell.level_wire("L3", xn_riser - HALF, jumper_x + HALF)
+    keeper = v["K"]
+    cell.wiring.metal(jumper_x - HALF, keeper.y - R.M1_c1, keeper.x + HALF, keeper.y + R.Cnt_a + R.M1_c1)
+    cell.riser(jumper_x, LEVEL3, keeper.y)
+
+    # Under the keeper, xn reaches the inverter's gate in poly at mid-channel, below the keeper's
+    # gate contact and above the stack's gate contacts.
+    cell.poly_contact(jumper_x, "L3", endcap="horizontal")
+    cell.poly(jumper_x - R.Gat_a / 2, POLY_MID, jumper_x + R.Gat_a / 2, LEVEL3 - R.Cnt_d)
+    cell.poly(jumper_x - R.Gat_a / 2, POLY_MID, v["A"].x0, POLY_MID + R.Gat_a)
+
+    # INPUT A ON LEVEL 2
+    output_contact = v["Y.n"].x - PITCH
+    cell.diff_riser(t["A.diff"], LEVEL2 + R.Cnt_a)
+    cell.gate_contact(t["A"], "L2", endcap="horizontal")
+    cell.level_wire("L2", t["A.diff"].x - HALF, output_contact + HALF)
+    cell.gate_contact(v["stack.output"], "L1", x=output_contact)
+    cell.riser(output_contact, LEVEL1, LEVEL2 + R.Cnt_a)
+    cell.pin("A", t["A.diff"].x - HALF, t["A.diff"].y, t["A.diff"].x + HALF, LEVEL2 + R.Cnt_a)
+
+    # INPUT B ON LEVEL 1
+    b_contact = t["A.diff"].x + PITCH
+    rail_contact = output_contact - 2 * PAD - R.Gat_b
+    cell.diff_riser(t["B.diff"], LEVEL1 + R.Cnt_a)
+    cell.gate_contact(t["B"], "L1", x=b_contact)
+    cell.level_wire("L1", b_contact - HALF, rail_contact + HALF + R.M1_c1)
+    cell.gate_contact(v["stack.rail"], "L1", x=rail_contact, endcap="horizontal")
+    cell.pin("B", t["B.diff"].x - HALF, t["B.diff"].y, t["B.diff"].x + HALF, LEVEL1 + R.Cnt_a)
 
     # OUTPUT X AND KEEPER GATE
-    keeper_contact = riser_x + half + space + R.M1_c1 + half
+    keeper_contact = v["A"].x0 - R.Gat_b - PAD
     cell.diff_riser(v["Y.n"], LEVEL3 + R.Cnt_a)
-    cell.diff_riser(v["Y.p"], LEVEL1)
-    cell.level_wire("L1", keeper_contact, v["Y.n"].x)
-    cell.gate_contact(v["KG"], "L1", x=keeper_contact, endcap="horizontal")
-    cell.pin("X", v["Y.n"].x - half, LEVEL1, v["Y.n"].x + half, LEVEL3 + R.Cnt_a)
+    cell.diff_riser(v["Y.p"], LEVEL3)
+    cell.gate_contact(v["KG"], "L3", x=keeper_contact, endcap="horizontal")
+    cell.level_wire("L3", keeper_contact - HALF - R.M1_c1, v["Y.p"].x + HALF)
+    cell.pin("X", v["Y.n"].x - HALF, v["Y.n"].y, v["Y.n"].x + HALF, LEVEL3 + R.Cnt_a)
     return cell
 
 

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -17,11 +18,13 @@ HALF = CONT / 2
 class CellBuilder:
     """One row cell: PCell instances, Metal1 and GatPoly wiring, frame, pins, flattened to one top cell."""
 
-    def __init__(self, name, sites):
+    def __init__(self, name, sites=None):
+        """sites None fits the width to the geometry, in whole sites."""
         self.name = name
-        self.width = sites * SITE_WIDTH
+        self.width = None if sites is None else sites * SITE_WIDTH
         self.wiring = Plan()
         self.instances = []
+        self.placed = []
         self.pins = []
 
     # PLACEMENT
@@ -31,15 +34,39 @@ class CellBuilder:
             placed = placed.mirrored(mirror_axis)
         placed = placed.shifted(x)
         self.instances.append((pcell, parameters, x, mirror_axis))
+        self.placed.append(placed)
         return placed
+
+    # WIDTH
+    def sites(self):
+        """Sites that hold every shape with half a space rule to each side wall, so that any
+        neighbour drawn the same way abuts cleanly."""
+        margins = {"Activ": R.Act_b / 2, "GatPoly": R.Gat_b / 2, "Cont": R.Cnt_b / 2, "Metal1": R.M1_b / 2}
+        right = 0.0
+        for plan in self.placed + [self.wiring]:
+            for layer, x0, _, x1, _ in plan.shapes:
+                if layer not in margins:
+                    continue
+                if x0 < margins[layer] - 1e-9:
+                    raise ValueError(f"{self.name}: {layer} at x = {x0:.3f} um is within "
+                                     f"{margins[layer]:g} um of the left wall")
+                right = max(right, x1 + margins[layer])
+        return math.ceil(right / SITE_WIDTH - 1e-6)
 
     # METAL1
     def riser(self, x, y0, y1):
         """Vertical Metal1 of contact width centred on x."""
         self.wiring.metal(x - HALF, min(y0, y1), x + HALF, max(y0, y1))
 
-    def diff_riser(self, terminal, y):
-        """From a diffusion contact to height y, with the contact's endcap on the far side."""
+    def diff_riser(self, terminal, y, endcap="vertical"):
+        """From a diffusion contact to height y, with the contact's endcap on the far side.
+
+        endcap "horizontal" puts the endcap on the contact's sides instead, so the metal stops
+        level with the contact's far edge and clears a wire one level beyond it."""
+        if endcap == "horizontal":
+            self.contact_metal(terminal.x, terminal.y, endcap)
+            self.riser(terminal.x, min(terminal.y, y), max(terminal.y + CONT, y))
+            return
         bottom, top = terminal.y - ENDCAP, terminal.y + CONT + ENDCAP
         self.riser(terminal.x, min(bottom, y), max(top, y))
 
@@ -104,6 +131,8 @@ class CellBuilder:
 
     # FRAME
     def frame(self, target):
+        if self.width is None:
+            self.width = self.sites() * SITE_WIDTH
         w = self.width
         target.box("prBoundary", 0, 0, w, ROW_HEIGHT)
         for y in (0.0, ROW_HEIGHT):

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .frame import CONT, LAYERS
+from .frame import CONT, LAYERS, ROW_HEIGHT
 from .rules import RULES as R
 
 DBU = 0.001
@@ -41,8 +41,11 @@ class Plan:
         flipped.terminals = {name: term.mirrored(axis) for name, term in self.terminals.items()}
         return flipped
 
-    def extent(self, layer="Activ"):
-        boxes = [s for s in self.shapes if s[0] == layer]
+    def extent(self, layer="Activ", row=None):
+        """Leftmost and rightmost x of a layer, in one row ("n" or "p") or in both."""
+        middle = ROW_HEIGHT / 2
+        boxes = [s for s in self.shapes if s[0] == layer
+                 and (row is None or (row == "n") == (s[4] <= middle))]
         return min(b[1] for b in boxes), max(b[3] for b in boxes)
 
     def draw(self, layout, cell):
@@ -92,41 +95,61 @@ def strip(plan, row, x, segments, edge):
     if not segments or segments[0][0] != "d" or segments[-1][0] != "d":
         raise ValueError("a strip starts and ends with diffusion")
     sign = -1 if row == "n" else 1
-    spans = []
+
+    # DIFFUSION SPANS
+    # A contact beside a gate narrower than the contact's Activ keeps Gat.d plus Cnt.c from
+    # that gate instead of Cnt.f, since its own wider Activ must stop Gat.d short of the gate.
+    spans, gaps, needs = [], [], []
     for index, segment in enumerate(segments):
         if segment[0] != "d":
             continue
         _, name, contact_y, span = segment
         first, last = index == 0, index == len(segments) - 1
+        gap = {}
+        need = 0.0
         if contact_y is None:
             if first or last:
                 least, rule = R.Act_c, "Act_c"
             else:
                 least, rule = R.Gat_b, "Gat_b"
         else:
-            least = (R.Cnt_c if first else R.Cnt_f) + CONT + (R.Cnt_c if last else R.Cnt_f)
+            far = contact_y - R.Cnt_c if row == "n" else contact_y + CONT + R.Cnt_c
+            need = abs(far - edge)
+            for side, neighbour in (("left", index - 1), ("right", index + 1)):
+                if 0 <= neighbour < len(segments):
+                    narrow = segments[neighbour][3] < need - 1e-9
+                    gap[side] = R.Gat_d + R.Cnt_c if narrow else R.Cnt_f
+                else:
+                    gap[side] = R.Cnt_c
+            least = gap["left"] + CONT + gap["right"]
             rule = "Cnt_f"
         span = least if span is None else span
         R.require(span, rule, f"diffusion {name} span", least=least)
         spans.append(span)
+        gaps.append((gap, least))
+        needs.append(need)
 
     cursor = x
     gates = []
     regions = []
+    contacts = []
     for index, segment in enumerate(segments):
         if segment[0] == "d":
             _, name, contact_y, _ = segment
-            span = spans[len(regions)]
+            number = len(regions)
+            span = spans[number]
             first, last = index == 0, index == len(segments) - 1
-            if first:
-                centre = cursor + span - R.Cnt_f - CONT / 2
-            elif last:
-                centre = cursor + R.Cnt_f + CONT / 2
-            else:
-                centre = cursor + span / 2
+            gap, least = gaps[number]
             if contact_y is not None:
+                if first:
+                    centre = cursor + span - gap["right"] - CONT / 2
+                elif last:
+                    centre = cursor + gap["left"] + CONT / 2
+                else:
+                    centre = cursor + gap["left"] + (span - least) / 2 + CONT / 2
                 plan.contact(centre, contact_y)
                 plan.terminals[name] = Terminal("diff", centre, contact_y, row)
+                contacts.append(number)
             regions.append((cursor, cursor + span))
             cursor += span
         else:
@@ -151,4 +174,17 @@ def strip(plan, row, x, segments, edge):
             x1 = gates[index + 1][0] - R.Gat_d
         far = edge + sign * width
         plan.box("Activ", x0, min(edge, far), x1, max(edge, far))
+
+    # CONTACT ACTIV BESIDE NARROW GATES
+    for number in contacts:
+        need = needs[number]
+        x0, x1 = regions[number]
+        narrow = False
+        if number > 0 and gates[number - 1][2] < need - 1e-9:
+            x0, narrow = gates[number - 1][1] + R.Gat_d, True
+        if number < len(gates) and gates[number][2] < need - 1e-9:
+            x1, narrow = gates[number][0] - R.Gat_d, True
+        if narrow:
+            far = edge + sign * need
+            plan.box("Activ", x0, min(edge, far), x1, max(edge, far))
     return cursor

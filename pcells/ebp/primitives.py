@@ -17,9 +17,10 @@ def edge(row):
     return N_TOP if row == "n" else P_BOTTOM
 
 
-def check_width(row, width, what):
+def check_width(row, width, what, contacted=True):
     R.require(width, "Act_a", what)
-    R.require(width, "Cnt_c", what, least=R.Cnt_a + 2 * R.Cnt_c)
+    if contacted:
+        R.require(width, "Cnt_c", what, least=R.Cnt_a + 2 * R.Cnt_c)
     if row == "n" and width > N_ROOM + 1e-9:
         raise RuleError(f"pSD.j: {what} = {width:g} um leaves under {R.pSD_j:g} um from the tap's pSD")
     if row == "p" and width > P_ROOM + 1e-9:
@@ -69,7 +70,7 @@ def tg_pair(wn, wp, l, fingers=1, a_side="inner", b_side="inner"):
 
 
 # PASS-TRANSISTOR XOR
-def pt_xor(wn, wp, l, sense="xnor"):
+def pt_xor(wn, wp, l, sense="xnor", out_side="outer"):
     check_width("n", wn, "wn")
     check_width("p", wp, "wp")
     check_length(l, "l")
@@ -85,7 +86,7 @@ def pt_xor(wn, wp, l, sense="xnor"):
     strip(plan, pass_row, 0.0, [
         diffusion(f"B.{pass_row}", contact_y(pass_row, "inner", width[pass_row])),
         gate(f"A.{pass_row}", l, width[pass_row]),
-        diffusion(f"{out}.{pass_row}", contact_y(pass_row, "outer", width[pass_row])),
+        diffusion(f"{out}.{pass_row}", contact_y(pass_row, out_side, width[pass_row])),
         gate(f"B.{pass_row}g", l, width[pass_row]),
         diffusion(f"A.{pass_row}d", contact_y(pass_row, "inner", width[pass_row])),
     ], edge(pass_row))
@@ -103,40 +104,56 @@ def pt_xor(wn, wp, l, sense="xnor"):
     return plan
 
 
-# INVERTER WITH OPTIONAL KEEPER
-def inverter(wn, wp, l, keeper_w=0.0, keeper_l=0.0, keeper_rail="VDD"):
+# INVERTER WITH OPTIONAL KEEPER AND STACK
+def inverter(wn, wp, l, keeper_w=0.0, keeper_l=0.0, keeper_rail="VDD", stack_w=0.0, stack_tail=0.0):
     check_width("n", wn, "wn")
     check_width("p", wp, "wp")
     check_length(l, "l")
-    plan = Plan()
-    keeper = keeper_w > 0
     if keeper_rail not in ("VDD", "VSS"):
         raise ValueError(f"keeper rail {keeper_rail!r} is neither VDD nor VSS")
+    keeper = keeper_w > 0
+    stack = stack_w > 0
     keeper_row = "p" if keeper_rail == "VDD" else "n"
     if keeper:
-        check_width(keeper_row, keeper_w, "keeper_w")
+        # A keeper narrower than its contacts gets wider Activ around them (a dog bone).
+        check_width(keeper_row, keeper_w, "keeper_w", contacted=False)
         check_length(keeper_l, "keeper_l")
+    if stack:
+        if keeper and keeper_row == "n":
+            raise ValueError("a keeper to VSS leaves no room for the stack in the nMOS row")
+        check_width("n", stack_w, "stack_w")
+        if stack_tail:
+            R.require(stack_tail, "Gat_b", "stack_tail")
     rails = {"n": "VSS", "p": "VDD"}
     width = {"n": wn, "p": wp}
-    start = {}
+    segments = {}
     for row in ("n", "p"):
-        segments = []
+        inner = contact_y(row, "inner", width[row])
+        if stack and row == "n":
+            # With the stack, the nMOS turns round so that its output diffusion is the stack's too.
+            segments[row] = [diffusion("VSS.stack", inner), gate("stack.rail", l, stack_w),
+                             diffusion("stack.middle", None, span=stack_tail or None),
+                             gate("stack.output", l, stack_w), diffusion("Y.n", inner),
+                             gate("A.n", l, wn), diffusion("VSS", inner)]
+            continue
+        chain = []
         if keeper and row == keeper_row:
-            segments += [diffusion("K", contact_y(row, "inner", keeper_w)),
-                         gate("KG", keeper_l, keeper_w)]
-            segments.append(diffusion(rails[row], contact_y(row, "inner", width[row]),
-                                      span=2 * R.Cnt_f + R.Cnt_a))
-        else:
-            segments.append(diffusion(rails[row], contact_y(row, "inner", width[row])))
-        segments += [gate(f"A.{row}", l, width[row]),
-                     diffusion(f"Y.{row}", contact_y(row, "inner", width[row]))]
-        start[row] = segments
-    offset = 0.0
-    if keeper:
-        offset = keeper_l + 2 * R.Cnt_f + R.Cnt_a
+            chain += [diffusion("K", inner), gate("KG", keeper_l, keeper_w)]
+        chain += [diffusion(rails[row], inner), gate(f"A.{row}", l, width[row]), diffusion(f"Y.{row}", inner)]
+        segments[row] = chain
+
+    # Rows drawn apart, then moved so that their gate columns line up.
+    drawn = {}
     for row in ("n", "p"):
-        x = 0.0 if (keeper and row == keeper_row) else offset
-        strip(plan, row, x, start[row], edge(row))
+        drawn[row] = Plan()
+        strip(drawn[row], row, 0.0, segments[row], edge(row))
+    start = {row: drawn[row].terminals[f"A.{row}"].x0 for row in ("n", "p")}
+    column = max(start.values())
+    plan = Plan()
+    for row in ("n", "p"):
+        moved = drawn[row].shifted(column - start[row])
+        plan.shapes += moved.shapes
+        plan.terminals.update(moved.terminals)
     bridge(plan, "A", "A.n", "A.p")
     return plan
 
@@ -173,7 +190,7 @@ class TgPair(PlannedCell):
 
 class PtXor(PlannedCell):
     planner = staticmethod(pt_xor)
-    names = ("wn", "wp", "l", "sense")
+    names = ("wn", "wp", "l", "sense", "out_side")
 
     def __init__(self):
         super().__init__()
@@ -181,11 +198,12 @@ class PtXor(PlannedCell):
         self.param("wp", self.TypeDouble, "pMOS width (um)", default=0.97)
         self.param("l", self.TypeDouble, "Gate length (um)", default=0.13)
         self.param("sense", self.TypeString, "Sense (xnor or xor)", default="xnor")
+        self.param("out_side", self.TypeString, "Contact of the output (inner or outer)", default="outer")
 
 
 class Inverter(PlannedCell):
     planner = staticmethod(inverter)
-    names = ("wn", "wp", "l", "keeper_w", "keeper_l", "keeper_rail")
+    names = ("wn", "wp", "l", "keeper_w", "keeper_l", "keeper_rail", "stack_w", "stack_tail")
 
     def __init__(self):
         super().__init__()
@@ -195,6 +213,8 @@ class Inverter(PlannedCell):
         self.param("keeper_w", self.TypeDouble, "Keeper width (um), 0 for none", default=0.0)
         self.param("keeper_l", self.TypeDouble, "Keeper length (um)", default=0.5)
         self.param("keeper_rail", self.TypeString, "Keeper rail (VDD or VSS)", default="VDD")
+        self.param("stack_w", self.TypeDouble, "Output stack nMOS width (um), 0 for none", default=0.0)
+        self.param("stack_tail", self.TypeDouble, "Stack middle node span (um), 0 for the least", default=0.0)
 
 
 PLANNERS = {"tg_pair": tg_pair, "pt_xor": pt_xor, "inverter": inverter}

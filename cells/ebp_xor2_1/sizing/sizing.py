@@ -1,438 +1,512 @@
 import argparse
-import concurrent.futures
+import dataclasses
+import importlib.util
 import itertools
-import os
-import queue
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 REPO = HERE.parents[2]
-BUILD = REPO / "build" / "sizing"
-PDK = "ihp-sg13g2"
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
 
-# CHOSEN SIZES
-# The defaults on the .subckt line of the cell netlist are the chosen sizes, in um.
-CELL = HERE / "ebp_xor2_1.sp"
-CHOSEN = {
-    key: float(value)
-    for key, value in re.findall(r"(\w+)=([\d.]+)u", re.search(r"^\.subckt ebp_xor2_1 .*$", CELL.read_text(), re.M).group(0))
+from ebpcell import spice  # noqa: E402
+
+LAYOUT_FILE = REPO / "cells/ebp_xor2_1/layout.py"
+LAYOUT = importlib.util.module_from_spec(importlib.util.spec_from_file_location("xor_layout", LAYOUT_FILE))
+LAYOUT.__spec__.loader.exec_module(LAYOUT)
+
+SCHEMATIC = REPO / "cells/ebp_xor2_1/ebp_xor2_1.spice"
+BENCHES = REPO / "benches"
+BUILD = REPO / "build/sizing"
+
+# LAYOUT RANGES
+# Widths and the keeper's length in um. The layout draws the output stack as one finger, since a
+# second finger needs another arrangement of the cell, about two sites wider.
+RANGES = {
+    "pass": (0.30, 0.58),
+    "pullup": (0.30, 0.97),
+    "inv_n": (0.30, 0.58),
+    "inv_p": (0.30, 0.97),
+    "keeper_w": (0.15, 0.30),
+    "keeper_l": (0.13, 1.00),
+    "stack": (0.30, 0.58),
 }
-
-# LAYOUT LIMITS
-WIDTH_MIN = 0.15
-WIDTH_MAX = {"wpass": 0.58, "wninv": 0.58, "wstack": 0.97, "wpinv": 0.97, "wkeep": 0.97}
-KEEPER_LENGTH = (0.13, 1.0)
-
-# SWEEP STAGES
-# Each stage varies its own parameters and holds the rest at CHOSEN.
-STAGES = {
-    "inverter": {
-        "wpass": [0.30, 0.44, 0.58],
-        "wninv": [0.30, 0.44, 0.58],
-        "wpinv": [0.15, 0.22, 0.30, 0.44, 0.60],
-    },
-    "keeper": {
-        "wkeep": [0.15, 0.30],
-        "lkeep": [0.13, 0.25, 0.50, 0.75, 1.00],
-    },
-    "stack": {
-        "wstack": [0.30, 0.45, 0.60, 0.80, 0.97],
-    },
-    "screen": {
-        "wpass": [0.44, 0.58],
-        "wninv": [0.44, 0.58],
-        "wpinv": [0.15, 0.22],
-    },
+DEVICES = {
+    "pass": ("XMN1", "XMN2"),
+    "pullup": ("XMP1", "XMP2"),
+    "inv_n": ("XMNI",),
+    "inv_p": ("XMPI",),
+    "keeper_w": ("XMPK",),
+    "stack": ("XMNA", "XMNB"),
 }
 
 # CONDITIONS
-CORNERS = [
-    ("ss", 1.08, -40), ("ss", 1.08, 125),
-    ("tt", 1.20, -40), ("tt", 1.20, 125),
-    ("ff", 1.32, -40), ("ff", 1.32, 125),
-    ("sf", 1.08, -40), ("sf", 1.08, 125),
-    ("fs", 1.08, -40), ("fs", 1.08, 125),
-]
-MISMATCH_CORNERS = [("ss", 1.08, -40), ("ss", 1.08, 125), ("sf", 1.08, -40), ("sf", 1.08, 125)]
-SEEDS = list(range(1, 31))
-LIBERTY_CORNERS = {
-    ("tt", 1.20, 25): "typ_1p20V_25C",
-    ("ss", 1.08, 125): "slow_1p08V_125C",
-    ("ff", 1.32, -40): "fast_1p32V_m40C",
+SEEDS = tuple(range(1, 31))
+TEMPERATURES = (-40, 125)
+HIGH_CORNERS = [("ss", 1.08), ("sf", 1.08)]
+WRITE_CORNERS = [("ss", 1.08), ("sf", 1.08), ("fs", 1.08), ("ff", 1.32)]
+STATIC_CORNERS = [("tt", 1.20), ("ss", 1.08), ("ff", 1.32), ("sf", 1.08), ("fs", 1.08)]
+COLD = spice.Corner("ss", 1.08, -40)
+HOT = spice.Corner("ss", 1.08, 125)
+PROBE_CORNERS = [spice.Corner("tt", 1.20, 25), spice.Corner("ss", 1.08, 125),
+                 spice.Corner("sf", 1.08, -40), spice.Corner("ss", 1.08, -40)]
+
+# ARCS
+# Name, and the edge of X that it makes.
+ARCS = {
+    "a_rise_b0": "rise", "a_fall_b0": "fall", "a_rise_b1": "fall", "a_fall_b1": "rise",
+    "b_rise_a0": "rise", "b_fall_a0": "fall", "b_rise_a1": "fall", "b_fall_a1": "rise",
 }
-STATIC_CORNERS = CORNERS + [("tt", 1.20, 25)]
-
-# CHECK LIMITS
-RECOVERED = 0.95
-RECOVERY_TIME = 5e-9
-WRITTEN = 0.10
-WRITE_TIME = 1e-9
-LOGIC_MARGIN = 0.10
-
-# TRANSIENT EVENTS
-# The bench steps through all eight single-input moves, 10 ns apart, in this order.
-EVENTS = [
-    ("b_up_a1", "up"),
-    ("a_dn_b1", "down"),
-    ("a_up_b1", "up"),
-    ("b_dn_a1", "down"),
-    ("a_dn_b0", "up"),
-    ("b_up_a0", "down"),
-    ("b_dn_a0", "up"),
-    ("a_up_b0", "down"),
-]
-RECOVERY = ["b_up_a1", "a_up_b1"]
-PULL_UP = ["a_dn_b0", "b_dn_a0"]
-WRITES = ["a_dn_b1", "b_dn_a1", "b_up_a0", "a_up_b0"]
-KEEPER_WRITE = ["a_dn_b1"]
-EVENT_SPACING = 10e-9
-
-STATES = ["00", "01", "10", "11"]
-
-NUMBER = re.compile(r"^\s*(?:\w+\.)?([A-Za-z_]\w*)\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)\b")
+COLD_FIGURES = tuple(f"{prefix}_{arc}" for prefix in ("d", "k") for arc in ARCS)
 
 
-def corner_name(corner, vdd, temp, seed=None):
-    temp_tag = f"m{-temp}" if temp < 0 else f"{temp}"
-    name = f"{corner}_{vdd:.2f}".replace(".", "p") + f"_{temp_tag}"
-    return name if seed is None else f"{name}_s{seed:02d}"
+# ROW LIMITS
+@dataclasses.dataclass(frozen=True)
+class Limit:
+    least: float | None = None
+    most: float | None = None
+
+    def holds(self, value):
+        if self.least is not None and not value >= self.least:
+            return False
+        if self.most is not None and not value <= self.most:
+            return False
+        return True
 
 
-def size_tag(sizes):
-    return "_".join(f"{key}{sizes[key]:.2f}".replace(".", "p") for key in CHOSEN)
+ROWS = {
+    "xn_high": Limit(least=0.95),
+    "xn_write": Limit(most=1.0),
+    "static_ratio": Limit(most=2.0),
+}
+# The sweep screens at the plain corners with these margins, and the mismatch run checks the rows themselves.
+SCREENS = {
+    "xn_high": Limit(least=0.98),
+    "xn_write": Limit(most=0.5),
+    "static_ratio": Limit(most=1.5),
+}
+LEVEL_ERROR = 0.1
+
+# DELAY BOUNDS
+# Each arc at -40 C and at 125 C against the kit cell's at the same temperature.
+RISE_BOUND = 1.05
+FALL_BOUND = 1.30
+
+# PICK
+# A cell of fewer sites wins if its worst cold/hot ratio is within this of the best. A site is 12.5 % of
+# the cell, which a ratio 1 % lower does not buy. Among cells of one width the ratio decides.
+TOLERANCE = 0.01
+
+# SWEEP STAGES
+# The sweep starts from the sizes drawn before the stack was added, so that a rerun repeats it whatever
+# the schematic holds now. Each stage varies its own sizes and holds the rest at the previous stage's pick.
+START = {"pass": 0.58, "pullup": 0.50, "inv_n": 0.58, "inv_p": 0.50, "keeper_w": 0.30, "keeper_l": 0.50,
+         "stack": 0.58}
+STAGES = {
+    "output": {
+        "inv_p": [0.50, 0.60, 0.70, 0.80, 0.97],
+        "pullup": [0.50, 0.70, 0.97],
+    },
+    "pull-down": {
+        "stack": [0.30, 0.44, 0.58],
+        "inv_n": [0.30, 0.40, 0.50, 0.58],
+        "pass": [0.30, 0.44, 0.58],
+        "inv_p": [0.60, 0.75, 0.97],
+    },
+    "output refit": {
+        "inv_p": [0.55, 0.60, 0.65, 0.70, 0.80, 0.97],
+        "pullup": [0.50, 0.70, 0.97],
+    },
+    "keeper": {
+        "keeper_w": [0.15, 0.22, 0.30],
+        "keeper_l": [0.13, 0.25, 0.50, 1.00],
+    },
+}
 
 
-def check_limits(sizes):
-    problems = []
-    for key, value in sizes.items():
-        if key == "lkeep":
-            if not KEEPER_LENGTH[0] <= value <= KEEPER_LENGTH[1]:
-                problems.append(f"{key}={value}")
-        elif not WIDTH_MIN <= value <= WIDTH_MAX[key]:
-            problems.append(f"{key}={value}")
-    return problems
+# SIZES AND NETLISTS
+
+def schematic_sizes(text=None):
+    text = SCHEMATIC.read_text() if text is None else text
+    widths, lengths = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("XM"):
+            values = dict(re.findall(r"(\w+)=([\d.]+)u", line))
+            widths[words[0]], lengths[words[0]] = float(values["w"]), float(values["l"])
+    sizes = {key: widths[names[0]] for key, names in DEVICES.items()}
+    sizes["keeper_l"] = lengths["XMPK"]
+    return sizes
 
 
-# DECKS
-
-def deck(bench, sizes, corner, vdd, temp, seed):
-    library = f"mos_{corner}_mismatch" if seed else f"mos_{corner}"
-    parameters = " ".join(f"{key}={value:.3f}u" for key, value in sizes.items())
-    return "\n".join([
-        f"* ebp_xor2_1 {bench} {corner} {vdd} V {temp} C seed {seed or 0}",
-        f".lib cornerMOSlv.lib {library}",
-        f".option seed={seed or 1}",
-        f".temp {temp}",
-        f".param vdd={vdd} recovery_time={RECOVERY_TIME} write_time={WRITE_TIME} write_level={WRITTEN}",
-        f".include {CELL}",
-        ".subckt dut X A B VDD VSS",
-        f"X1 X A B VDD VSS ebp_xor2_1 {parameters}",
-        ".ends",
-        f".include {HERE / (bench + '_bench.sp')}",
-        ".end",
-        "",
-    ])
+def outside(sizes):
+    return [f"{key}={value:g}" for key, value in sizes.items()
+            if not RANGES[key][0] - 1e-9 <= value <= RANGES[key][1] + 1e-9]
 
 
-def expected(bench):
-    if bench == "static":
-        return [f"{kind}_{state}" for state in STATES for kind in ("ie", "ik", "pe", "pk", "x", "xn")]
-    names = []
-    for event, direction in EVENTS:
-        names += [f"tin_{event}", f"xn_{event}", f"dx_{event}", f"dk_{event}"]
-        if direction == "down":
-            names.append(f"tw_{event}")
-    return names
+def devices(sizes):
+    found = {}
+    for key, names in DEVICES.items():
+        for name in names:
+            found[name] = {"w": sizes[key]}
+    found["XMPK"]["l"] = sizes["keeper_l"]
+    return found
 
 
-# RUNNER
-
-class Runner:
-    def __init__(self, jobs):
-        self.jobs = jobs
-        self.folders = queue.Queue()
-        spiceinit = Path(os.environ["PDK_ROOT"]) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-        for number in range(jobs):
-            folder = BUILD / f"worker{number}"
-            folder.mkdir(parents=True, exist_ok=True)
-            shutil.copy(spiceinit, folder / ".spiceinit")
-            self.folders.put(folder)
-        self.environment = dict(os.environ, PDK=PDK, OMP_NUM_THREADS="1")
-
-    def simulate(self, job):
-        bench, sizes, corner, vdd, temp, seed = job
-        folder = self.folders.get()
-        try:
-            name = f"{bench}_{size_tag(sizes)}_{corner_name(corner, vdd, temp, seed)}"
-            (folder / f"{name}.cir").write_text(deck(bench, sizes, corner, vdd, temp, seed))
-            result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, env=self.environment,
-                                    capture_output=True, text=True)
-            (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        finally:
-            self.folders.put(folder)
-        values = {}
-        for line in result.stdout.splitlines():
-            match = NUMBER.match(line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
-        missing = [key for key in expected(bench) if key not in values]
-        error = None
-        if result.returncode != 0:
-            error = f"ngspice exit {result.returncode}"
-        elif missing:
-            error = "missing " + " ".join(missing)
-        return {"job": job, "values": values, "error": error, "log": str(folder / f"{name}.log")}
-
-    def run(self, jobs):
-        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(self.simulate, jobs))
+def tag(sizes):
+    return "".join(f"{key}{sizes[key]:.2f}" for key in RANGES).replace(".", "p").replace("_", "")
 
 
-# CHECKS
-
-def judge_transient(run):
-    _, _, _, vdd, _, _ = run["job"]
-    values = run["values"]
-    failures = []
-    if run["error"]:
-        return [run["error"]]
-    for event, direction in EVENTS:
-        if direction == "up" and values[f"xn_{event}"] < RECOVERED * vdd:
-            failures.append(f"xn {event} {values[f'xn_{event}'] / vdd:.3f} VDD")
-        if direction == "down" and (values[f"tw_{event}"] > WRITE_TIME or values[f"xn_{event}"] > WRITTEN * vdd):
-            failures.append(f"write {event} {values[f'tw_{event}'] * 1e12:.0f} ps")
-        if not 0 < values[f"dx_{event}"] < EVENT_SPACING:
-            failures.append(f"X {event} out of slot")
-    return failures
+def netlist(sizes, folder=BUILD / "netlists"):
+    problems = outside(sizes)
+    if problems:
+        raise ValueError(f"outside the layout ranges: {' '.join(problems)}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"ebp_xor2_1_{tag(sizes)}.spice"
+    path.write_text(spice.resize(SCHEMATIC.read_text(), devices(sizes)))
+    return path
 
 
-def judge_static(run):
-    _, _, _, vdd, _, _ = run["job"]
-    values = run["values"]
-    if run["error"]:
-        return [run["error"]]
-    failures = []
-    for state in STATES:
+def size_text(sizes, keys=RANGES):
+    return " ".join(f"{key}={sizes[key]:.2f}" for key in keys)
+
+
+# JOBS
+
+def cells_for(sizes, extracted=None):
+    if extracted:
+        return tuple(spice.extracted(["ebp_xor2_1", "sg13g2_xor2_1", "sg13g2_inv_1"], extracted))
+    return (netlist(sizes), spice.kit_cells())
+
+
+def corners(pairs, seeds=(None,)):
+    return [spice.Corner(process, vdd, temp, seed) for process, vdd in pairs for temp in TEMPERATURES for seed in seeds]
+
+
+def row_jobs(cells, seeds):
+    jobs = [spice.Job(BENCHES / "xor_high.sp", corner, cells, ("xn_high", "xn_high_a", "xn_high_b"))
+            for corner in corners(HIGH_CORNERS, seeds)]
+    jobs += [spice.Job(BENCHES / "xor_write.sp", corner, cells, ("xn_write",) + tuple(f"xn_write_{n}" for n in range(1, 6)))
+             for corner in corners(WRITE_CORNERS, seeds)]
+    states = ("00", "01", "10", "11")
+    static = ("static_ratio",) + tuple(f"{kind}{state}" for kind in ("x_e", "xn_e", "x_k") for state in states)
+    jobs += [spice.Job(BENCHES / "xor_static.sp", corner, cells, static) for corner in corners(STATIC_CORNERS)]
+    return jobs
+
+
+def cold_jobs(cells):
+    return [spice.Job(BENCHES / "xor_cold.sp", corner, cells, COLD_FIGURES) for corner in (COLD, HOT)]
+
+
+def probe_jobs(cells):
+    return [spice.Job(BENCHES / "xor_probe.sp", corner, cells, ("d_probe", "k_probe")) for corner in PROBE_CORNERS]
+
+
+def tagged(jobs, sizes):
+    return [dataclasses.replace(job, tag=f"{job.deck.stem}_{tag(sizes)}_{job.corner.name}") for job in jobs]
+
+
+# JUDGES
+
+def level_faults(result):
+    faults = []
+    for state in ("00", "01", "10", "11"):
         xor = int(state[0]) ^ int(state[1])
-        if abs(values[f"x_{state}"] - xor * vdd) > LOGIC_MARGIN * vdd:
-            failures.append(f"X level {state}")
-        if abs(values[f"xn_{state}"] - (1 - xor) * vdd) > LOGIC_MARGIN * vdd:
-            failures.append(f"xn level {state}")
-    return failures
+        for name, wanted in ((f"x_e{state}", xor), (f"xn_e{state}", 1 - xor), (f"x_k{state}", xor)):
+            if abs(result.figures[name] - wanted) > LEVEL_ERROR:
+                faults.append(f"{name} = {result.figures[name]:.3f} VDD at {result.job.corner}")
+    return faults
 
 
-def worst(runs, prefix, events, pick):
-    found = [run["values"][f"{prefix}_{event}"] for run in runs for event in events
-             if f"{prefix}_{event}" in run["values"]]
-    return pick(found) if found else None
+def row_of(result):
+    return {"xor_high": "xn_high", "xor_write": "xn_write", "xor_static": "static_ratio"}[result.job.deck.stem]
 
 
-def worst_level(runs, events):
-    found = [run["values"][f"xn_{event}"] / run["job"][3] for run in runs for event in events
-             if f"xn_{event}" in run["values"]]
-    return min(found) if found else None
+def worst_samples(results):
+    """{row: (value, result)} with the reading nearest to or past its limit."""
+    worst = {}
+    for result in results:
+        row = row_of(result)
+        value = result.figures[row]
+        sign = -1 if ROWS[row].least is not None else 1
+        if row not in worst or sign * value > sign * worst[row][0]:
+            worst[row] = (value, result)
+    return worst
 
 
-def summary(runs):
-    return {
-        "xn": worst_level(runs, RECOVERY),
-        "xn_pull": worst_level(runs, PULL_UP),
-        "write": worst(runs, "tw", KEEPER_WRITE, max),
-        "write_all": worst(runs, "tw", WRITES, max),
-        "fall": worst(runs, "dx", RECOVERY, max),
-        "fall_kit": worst(runs, "dk", RECOVERY, max),
-        "fall_pull": worst(runs, "dx", PULL_UP, max),
-        "rise": worst(runs, "dx", WRITES, max),
-        "rise_kit": worst(runs, "dk", WRITES, max),
-    }
+def row_faults(results, limits):
+    faults = []
+    for result in results:
+        if isinstance(result, spice.SpiceError):
+            faults.append(str(result))
+            continue
+        row = row_of(result)
+        if not limits[row].holds(result.figures[row]):
+            faults.append(f"{row} = {result.figures[row]:.4g} at {result.job.corner}")
+        if row == "static_ratio":
+            faults += level_faults(result)
+    return faults
+
+
+@dataclasses.dataclass
+class Arcs:
+    cold: dict
+    hot: dict
+
+    def ratio(self, prefix, arc):
+        return self.cold[f"{prefix}_{arc}"] / self.hot[f"{prefix}_{arc}"]
+
+    @property
+    def worst_ratio(self):
+        return max(self.ratio("d", arc) for arc in ARCS)
+
+    @property
+    def worst_arc(self):
+        return max(ARCS, key=lambda arc: self.ratio("d", arc))
+
+    def against_kit(self, edge):
+        return max(figures[f"d_{arc}"] / figures[f"k_{arc}"]
+                   for figures in (self.cold, self.hot) for arc, made in ARCS.items() if made == edge)
+
+    @property
+    def within_bounds(self):
+        return self.against_kit("rise") <= RISE_BOUND and self.against_kit("fall") <= FALL_BOUND
+
+
+@dataclasses.dataclass
+class Candidate:
+    sizes: dict
+    arcs: Arcs | None
+    screen: list | None = None
+    fault: str = ""
+
+
+def area(sizes):
+    """The cell's width in sites, as layout.py draws it at these sizes."""
+    cell = LAYOUT.build(pass_wn=sizes["pass"], pullup_wp=sizes["pullup"], inverter_wn=sizes["inv_n"],
+                        inverter_wp=sizes["inv_p"], keeper_w=sizes["keeper_w"], keeper_l=sizes["keeper_l"],
+                        stack_wn=sizes["stack"])
+    return cell.sites()
+
+
+def width(sizes):
+    return sum(sizes[key] * len(names) for key, names in DEVICES.items())
+
+
+def rank(candidates):
+    """The candidates within the delay bounds, best first."""
+    eligible = [candidate for candidate in candidates if candidate.arcs and candidate.arcs.within_bounds]
+    if not eligible:
+        return []
+    best = min(candidate.arcs.worst_ratio for candidate in eligible)
+    near = [candidate for candidate in eligible if candidate.arcs.worst_ratio <= best + TOLERANCE]
+    far = [candidate for candidate in eligible if candidate.arcs.worst_ratio > best + TOLERANCE]
+    near.sort(key=lambda one: (area(one.sizes), one.arcs.worst_ratio, width(one.sizes), tag(one.sizes)))
+    far.sort(key=lambda one: (one.arcs.worst_ratio, area(one.sizes), width(one.sizes), tag(one.sizes)))
+    return near + far
+
+
+def pick(candidates):
+    for candidate in rank(candidates):
+        if candidate.screen == []:
+            return candidate
+    return None
 
 
 # TABLES
 
-def text(value, scale=1.0, digits=0):
-    return "-" if value is None else f"{value * scale:.{digits}f}"
+def arc_table(arcs, title):
+    lines = [title, f"{'arc':>10} {'X':>5} {'ours -40C':>10} {'ours 125C':>10} {'ratio':>7} "
+                    f"{'kit -40C':>9} {'kit 125C':>9} {'ratio':>7}"]
+    for arc, edge in ARCS.items():
+        lines.append(f"{arc:>10} {edge:>5} {arcs.cold[f'd_{arc}'] * 1e3:>10.0f} {arcs.hot[f'd_{arc}'] * 1e3:>10.0f} "
+                     f"{arcs.ratio('d', arc):>7.3f} {arcs.cold[f'k_{arc}'] * 1e3:>9.0f} "
+                     f"{arcs.hot[f'k_{arc}'] * 1e3:>9.0f} {arcs.ratio('k', arc):>7.3f}")
+    lines.append("Delays in ps, 50 % to 50 %, ss 1.08 V, 0.3294 ns ramps into 64.8 fF; ratio is -40 C over 125 C.")
+    return "\n".join(lines)
 
 
-def print_sweep(stage, rows):
+def stage_table(stage, candidates, ranked):
     keys = list(STAGES[stage])
-    header = keys + ["status", "corner", "mc", "xn/VDD", "pull/VDD", "write ps", "write* ps", "fall ps", "kit ps",
-                     "fall* ps", "rise ps", "kit ps"]
-    print(" ".join(f"{item:>9}" for item in header))
-    for sizes, status, corner_failed, mismatch_failed, figures in rows:
-        cells = [f"{sizes[key]:.2f}" for key in keys] + [status, str(corner_failed), str(mismatch_failed)]
-        cells += [text(figures["xn"], digits=3), text(figures["xn_pull"], digits=3),
-                  text(figures["write"], 1e12), text(figures["write_all"], 1e12),
-                  text(figures["fall"], 1e12), text(figures["fall_kit"], 1e12),
-                  text(figures["fall_pull"], 1e12), text(figures["rise"], 1e12), text(figures["rise_kit"], 1e12)]
-        print(" ".join(f"{item:>9}" for item in cells))
-    print("corner and mc count failed runs. write* is the worst of all four xn writes, "
-          "fall* is X falling through the pull-up stack.")
+    order = {id(candidate): place for place, candidate in enumerate(ranked, 1)}
+    header = keys + ["worst", "arc", "rise/kit", "fall/kit", "rank", "screen"]
+    lines = [" ".join(f"{word:>9}" for word in header)]
+    for candidate in sorted(candidates, key=lambda one: order.get(id(one), len(order) + 1)):
+        arcs = candidate.arcs
+        screen = "-" if candidate.screen is None else ("pass" if not candidate.screen else "FAIL")
+        words = [f"{candidate.sizes[key]:.2f}" for key in keys]
+        if arcs is None:
+            words += ["failed"] * 4
+        else:
+            words += [f"{arcs.worst_ratio:.3f}", arcs.worst_arc, f"{arcs.against_kit('rise'):.3f}",
+                      f"{arcs.against_kit('fall'):.3f}"]
+        words += [str(order.get(id(candidate), "out")), screen]
+        lines.append(" ".join(f"{word:>9}" for word in words))
+        for fault in ([candidate.fault] if candidate.fault else []) + (candidate.screen or []):
+            lines.append(f"{'':>9} {fault}")
+    return "\n".join(lines)
 
 
-def print_transient(title, groups):
-    print(title)
-    header = ["condition", "runs", "failed", "xn/VDD", "pull/VDD", "write ps", "write* ps", "fall ps",
-              "kit ps", "fall* ps", "rise ps", "kit ps"]
-    print(" ".join(f"{item:>16}" if index == 0 else f"{item:>9}" for index, item in enumerate(header)))
-    for label, runs in groups:
-        figures = summary(runs)
-        failed = sum(1 for run in runs if judge_transient(run))
-        cells = [label, str(len(runs)), str(failed), text(figures["xn"], digits=3), text(figures["xn_pull"], digits=3),
-                 text(figures["write"], 1e12), text(figures["write_all"], 1e12), text(figures["fall"], 1e12),
-                 text(figures["fall_kit"], 1e12), text(figures["fall_pull"], 1e12), text(figures["rise"], 1e12),
-                 text(figures["rise_kit"], 1e12)]
-        print(" ".join(f"{item:>16}" if index == 0 else f"{item:>9}" for index, item in enumerate(cells)))
-    print()
+# STAGES
+
+class Tally:
+    def __init__(self):
+        self.runs = 0
+        self.cpu_seconds = 0.0
+
+    def add(self, results):
+        self.runs += len(results)
+        self.cpu_seconds += sum(result.cpu_seconds for result in results if isinstance(result, spice.Result))
 
 
-def liberty_leakage(name):
-    path = Path(os.environ["PDK_ROOT"]) / PDK / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{name}.lib"
-    body = path.read_text()
-    start = re.search(r'cell \("?sg13g2_xor2_1"?\)', body).start()
-    block = body[start:body.index("pin (", start)]
-    leakage = {"cell": float(re.search(r"cell_leakage_power\s*:\s*([\d.eE+-]+)", block).group(1))}
-    for value, when in re.findall(r'value\s*:\s*([\d.eE+-]+);\s*when\s*:\s*"([^"]+)"', block):
-        state = ("0" if "!A" in when else "1") + ("0" if "!B" in when else "1")
-        leakage[state] = float(value)
-    return leakage
+def evaluate_arcs(runner, sizes_list, tally):
+    jobs = [job for sizes in sizes_list for job in tagged(cold_jobs(cells_for(sizes)), sizes)]
+    results = runner.attempt(jobs)
+    tally.add(results)
+    candidates = []
+    for index, sizes in enumerate(sizes_list):
+        cold, hot = results[2 * index:2 * index + 2]
+        failed = [str(result) for result in (cold, hot) if isinstance(result, spice.SpiceError)]
+        arcs = None if failed else Arcs(cold.figures, hot.figures)
+        candidates.append(Candidate(sizes, arcs, fault=" ".join(failed)))
+    return candidates
 
 
-def print_static(runs):
-    print("Static current, all input states (pA for currents, pW for power)")
-    header = ["condition", "state", "I(VDD)", "P cell", "P kit", "P kit lib", "status"]
-    print(" ".join(f"{item:>16}" if index == 0 else f"{item:>10}" for index, item in enumerate(header)))
-    for run in runs:
-        _, _, corner, vdd, temp, _ = run["job"]
-        label = corner_name(corner, vdd, temp)
-        library = LIBERTY_CORNERS.get((corner, vdd, temp))
-        leakage = liberty_leakage(library) if library else {}
-        failures = judge_static(run)
-        values = run["values"]
-        for state in STATES:
-            cells = [label, state,
-                     text(values.get(f"ie_{state}"), 1e12, 1),
-                     text(values.get(f"pe_{state}"), 1e12, 1),
-                     text(values.get(f"pk_{state}"), 1e12, 1),
-                     text(leakage.get(state), digits=1),
-                     "FAIL" if failures else "pass"]
-            print(" ".join(f"{item:>16}" if index == 0 else f"{item:>10}" for index, item in enumerate(cells)))
-        if leakage and not run["error"]:
-            cell = sum(values[f"pe_{state}"] for state in STATES) / len(STATES)
-            kit = sum(values[f"pk_{state}"] for state in STATES) / len(STATES)
-            print(f"{label:>16} {'mean':>10} {'':>10} {cell * 1e12:>10.1f} {kit * 1e12:>10.1f} {leakage['cell']:>10.1f}")
-        for failure in failures:
-            print(f"{label:>16} {failure}")
-    print()
+def screen(runner, candidates, tally):
+    jobs = [job for candidate in candidates for job in tagged(row_jobs(cells_for(candidate.sizes), (None,)), candidate.sizes)]
+    results = runner.attempt(jobs)
+    tally.add(results)
+    count = len(results) // len(candidates)
+    for index, candidate in enumerate(candidates):
+        candidate.screen = row_faults(results[index * count:(index + 1) * count], SCREENS)
+
+
+def run_stage(runner, stage, held, out):
+    grid = STAGES[stage]
+    sizes_list = [dict(held, **dict(zip(grid, values))) for values in itertools.product(*grid.values())]
+    tally = Tally()
+    candidates = evaluate_arcs(runner, sizes_list, tally)
+    ranked = rank(candidates)
+    chosen = None
+    for candidate in ranked:
+        screen(runner, [candidate], tally)
+        if not candidate.screen:
+            chosen = pick(candidates)
+            break
+    out(f"Stage {stage}: {len(candidates)} candidates, held at {size_text(held)}")
+    out(stage_table(stage, candidates, ranked))
+    out(f"Stage {stage}: {tally.runs} runs, {tally.cpu_seconds / 60:.1f} CPU-minutes")
+    if chosen is None:
+        raise SystemExit(f"stage {stage}: no candidate within the delay bounds passed the screen")
+    out(f"Stage {stage} picks {size_text(chosen.sizes, grid)}")
+    out("")
+    return chosen.sizes, tally
+
+
+# CHECK
+
+def describe(value, result, unit):
+    corner = result.job.corner
+    seed = f", seed {corner.seed}" if corner.seed is not None else ""
+    unit = f" {unit}" if unit else ""
+    return f"{value:.4g}{unit} at {corner.process} {corner.vdd:g} V {corner.temp:g} C{seed}"
+
+
+def check(runner, sizes, extracted, out):
+    cells = cells_for(sizes, extracted)
+    label = f"extracted netlists in {extracted}" if extracted else "schematic at " + size_text(sizes)
+    jobs = row_jobs(cells, SEEDS) + cold_jobs(cells) + probe_jobs(cells)
+    if not extracted:
+        jobs = tagged(jobs, sizes)
+    results = runner.run(jobs)
+    rows = [result for result in results if result.job.deck.stem in ("xor_high", "xor_write", "xor_static")]
+    cold = [result for result in results if result.job.deck.stem == "xor_cold"]
+    probe = [result for result in results if result.job.deck.stem == "xor_probe"]
+
+    out(f"Check of the {label}")
+    out(f"{'row':>13} {'runs':>5} {'limit':>10} {'worst':>44} {'status':>7}")
+    faults = row_faults(rows, ROWS)
+    units = {"xn_high": "VDD", "xn_write": "ns", "static_ratio": ""}
+    for row, (value, result) in worst_samples(rows).items():
+        limit = ROWS[row]
+        bound = f">= {limit.least:g}" if limit.least is not None else f"<= {limit.most:g}"
+        count = sum(1 for one in rows if row_of(one) == row)
+        status = "met" if limit.holds(value) else "MISSED"
+        out(f"{row:>13} {count:>5} {bound:>10} {describe(value, result, units[row]):>44} {status:>7}")
+    out("")
+    out(arc_table(Arcs(cold[0].figures, cold[1].figures), "Cold and hot arcs"))
+    out("")
+    out("Probe: X falling as B rises with A = 1, inverter drivers, 3 fF plus sg13g2_inv_1 load (ps)")
+    out(f"{'corner':>20} {'ebp_xor2_1':>11} {'sg13g2_xor2_1':>14}")
+    for result in probe:
+        out(f"{str(result.job.corner):>20} {result.figures['d_probe'] * 1e3:>11.0f} {result.figures['k_probe'] * 1e3:>14.0f}")
+    out("")
+    out("Seconds per run, CPU")
+    for deck in ("xor_high", "xor_write", "xor_static", "xor_cold", "xor_probe"):
+        times = [result.cpu_seconds for result in results if result.job.deck.stem == deck]
+        out(f"{deck:>11} {len(times):>4} runs, mean {sum(times) / len(times):.2f} s, greatest {max(times):.2f} s")
+    out(f"{len(results)} runs, {sum(result.cpu_seconds for result in results) / 60:.1f} CPU-minutes")
+    for fault in faults:
+        out(f"FAIL {fault}")
+    out("every row met" if not faults else f"{len(faults)} readings outside their rows")
+    return not faults
 
 
 # MODES
 
 def sizes_from(arguments):
-    sizes = dict(CHOSEN)
-    for key in CHOSEN:
+    sizes = dict(START) if arguments.mode == "sweep" else schematic_sizes()
+    for key in RANGES:
         value = getattr(arguments, key)
         if value is not None:
             sizes[key] = value
     return sizes
 
 
-def sweep(arguments, runner):
-    base = sizes_from(arguments)
-    grid = STAGES[arguments.stage]
-    candidates = []
-    for values in itertools.product(*grid.values()):
-        sizes = dict(base, **dict(zip(grid, values)))
-        problems = check_limits(sizes)
-        if problems:
-            sys.exit(f"outside layout limits: {' '.join(problems)}")
-        candidates.append(sizes)
-
-    conditions = [(*corner, None) for corner in CORNERS]
-    if arguments.mismatch:
-        conditions += [(*corner, seed) for corner in MISMATCH_CORNERS for seed in SEEDS]
-    jobs = [("tran", sizes, *condition) for sizes in candidates for condition in conditions]
-    results = runner.run(jobs)
-
-    rows = []
-    broken = False
-    for index, sizes in enumerate(candidates):
-        runs = results[index * len(conditions):(index + 1) * len(conditions)]
-        errors = [run for run in runs if run["error"]]
-        broken = broken or bool(errors)
-        corner_failed = sum(1 for run in runs if run["job"][5] is None and judge_transient(run))
-        mismatch_failed = sum(1 for run in runs if run["job"][5] is not None and judge_transient(run))
-        status = "missing" if errors else ("FAIL" if corner_failed or mismatch_failed else "pass")
-        rows.append((sizes, status, corner_failed, mismatch_failed, summary(runs)))
-        for run in errors:
-            print(f"{run['log']}: {run['error']}", file=sys.stderr)
-
-    print(f"Sweep {arguments.stage}, held at " + " ".join(f"{key}={value:.2f}" for key, value in base.items()))
-    runs_per_candidate = f"{len(CORNERS)} corners" + (f" and {len(conditions) - len(CORNERS)} mismatch runs"
-                                                      if arguments.mismatch else "")
-    print(f"Each candidate ran {runs_per_candidate}, figures are the worst over all of them.")
-    print_sweep(arguments.stage, rows)
-    return 2 if broken else 0
-
-
-def check(arguments, runner):
-    sizes = sizes_from(arguments)
-    problems = check_limits(sizes)
-    if problems:
-        sys.exit(f"outside layout limits: {' '.join(problems)}")
-
-    corner_jobs = [("tran", sizes, *corner, None) for corner in CORNERS]
-    mismatch_jobs = [("tran", sizes, *corner, seed) for corner in MISMATCH_CORNERS for seed in SEEDS]
-    static_jobs = [("static", sizes, *corner, None) for corner in STATIC_CORNERS]
-    results = runner.run(corner_jobs + mismatch_jobs + static_jobs)
-    corner_runs = results[:len(corner_jobs)]
-    mismatch_runs = results[len(corner_jobs):len(corner_jobs) + len(mismatch_jobs)]
-    static_runs = results[len(corner_jobs) + len(mismatch_jobs):]
-
-    print("Sizes " + " ".join(f"{key}={value:.2f}" for key, value in sizes.items()))
-    print()
-    print_transient("Corners", [(corner_name(*run["job"][2:5]), [run]) for run in corner_runs])
-    groups = []
-    for corner in MISMATCH_CORNERS:
-        groups.append((corner_name(*corner) + " mc", [run for run in mismatch_runs if run["job"][2:5] == corner]))
-    print_transient(f"Mismatch, seeds {SEEDS[0]} to {SEEDS[-1]}", groups)
-    print_static(static_runs)
-
-    errors = [run for run in results if run["error"]]
-    failures = [(run, judge_transient(run) if run["job"][0] == "tran" else judge_static(run)) for run in results]
-    failures = [(run, found) for run, found in failures if found]
-    for run, found in failures:
-        print(f"FAIL {run['log']}: {', '.join(found)}")
-    figures = summary(corner_runs + mismatch_runs)
-    print(f"Worst xn after recovery {text(figures['xn'], digits=3)} VDD, worst write {text(figures['write'], 1e12)} ps, "
-          f"worst X fall {text(figures['fall'], 1e12)} ps (kit {text(figures['fall_kit'], 1e12)} ps)")
-    print(f"{len(results) - len(failures)} passed, {len(failures)} failed")
-    if errors:
-        return 2
-    return 1 if failures else 0
-
-
-def main():
-    parser = argparse.ArgumentParser()
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sizing of ebp_xor2_1 on the schematic")
     parser.add_argument("mode", choices=["sweep", "check"])
-    parser.add_argument("--stage", choices=list(STAGES), default="inverter")
-    parser.add_argument("--mismatch", action="store_true")
-    parser.add_argument("--jobs", type=int, default=4)
-    for key in CHOSEN:
-        parser.add_argument(f"--{key}", type=float)
-    arguments = parser.parse_args()
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("PDK_ROOT is not set")
-    if not 1 <= arguments.jobs <= 4:
-        sys.exit("--jobs must be 1 to 4")
+    parser.add_argument("--workers", type=int, default=spice.WORKERS_MAX)
+    parser.add_argument("--extracted", nargs="?", const=REPO / "build/extracted", type=Path, metavar="FOLDER",
+                        help="check the extracted netlists that signoff extract wrote (default build/extracted)")
+    parser.add_argument("--output", type=Path, help="also write what is printed to this file")
+    for key in RANGES:
+        parser.add_argument(f"--{key.replace('_', '-')}", dest=key, type=float)
+    arguments = parser.parse_args(argv)
 
-    runner = Runner(arguments.jobs)
-    if arguments.mode == "sweep":
-        return sweep(arguments, runner)
-    return check(arguments, runner)
+    lines = []
+
+    def out(text):
+        print(text, flush=True)
+        lines.append(text)
+
+    try:
+        runner = spice.Runner(BUILD, arguments.workers)
+        sizes = sizes_from(arguments)
+        if outside(sizes):
+            raise SystemExit(f"outside the layout ranges: {' '.join(outside(sizes))}")
+        if arguments.mode == "check":
+            good = check(runner, sizes, arguments.extracted, out)
+        else:
+            total = Tally()
+            for stage in STAGES:
+                sizes, tally = run_stage(runner, stage, sizes, out)
+                total.runs += tally.runs
+                total.cpu_seconds += tally.cpu_seconds
+            out(f"Sweep: {total.runs} runs, {total.cpu_seconds / 60:.1f} CPU-minutes, picks {size_text(sizes)}")
+            out("")
+            good = check(runner, sizes, None, out)
+    except spice.SpiceError as error:
+        out(f"ERROR {error}")
+        good = None
+    finally:
+        if arguments.output:
+            arguments.output.parent.mkdir(parents=True, exist_ok=True)
+            arguments.output.write_text("\n".join(lines) + "\n")
+    return 0 if good else (2 if good is None else 1)
 
 
 if __name__ == "__main__":
