@@ -55,6 +55,31 @@ def test_delay_bounds():
     assert not arcs(1.05, fall=sizing.FALL_BOUND + 0.001).within_bounds
 
 
+def reading(deck, row, value):
+    job = spice.Job(ROOT / "benches" / f"{deck}.sp", spice.Corner("ss", 1.08, -40, 1), (), (row,))
+    return spice.Result(job, {row: value}, 0.0, Path("run.log"))
+
+
+@pytest.mark.parametrize("deck, row, low, high, worst", [
+    ("xor_high", "xn_high", 0.97, 0.99, 0.97),
+    ("xor_write", "xn_write", 0.2, 0.3, 0.3),
+    ("xor_static", "static_ratio", 1.1, 1.4, 1.4),
+])
+def test_worst_sample_in_both_orders(deck, row, low, high, worst):
+    for order in ((low, high), (high, low)):
+        found = sizing.worst_samples([reading(deck, row, value) for value in order])
+        assert found[row][0] == worst
+
+
+def test_worst_arc_in_both_orders():
+    for slow, fast in (("a_rise_b1", "b_rise_a1"), ("b_rise_a1", "a_rise_b1")):
+        found = arcs(1.02)
+        found.cold[f"d_{slow}"] = found.hot[f"d_{slow}"] * 1.07
+        found.cold[f"d_{fast}"] = found.hot[f"d_{fast}"] * 1.05
+        assert found.worst_arc == slow
+        assert found.worst_ratio == pytest.approx(1.07)
+
+
 def test_failed_run_fails_the_screen():
     error = spice.SpiceError("deck xor_write.sp at fs 1.08 V -40 C: no figure xn_write")
     assert sizing.row_faults([error], sizing.SCREENS) == [str(error)]

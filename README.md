@@ -40,4 +40,10 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 
     KLAYOUT_PYTHONPATH=$PWD/pcells klayout -e -rx -rm pcells/load_ebp.py
 
-The library "EBP" then offers tg_pair, pt_xor and inverter.
+The library "EBP" then offers these primitives. Each refuses a parameter outside the SG13G2 Layout Rules with an error that names the rule.
+
+| PCell | parameters | draws |
+| --- | --- | --- |
+| tg_pair | wn, wp, l, fingers, a_side, b_side | nMOS and pMOS sharing both diffusion nets, gates apart |
+| pt_xor | wn, wp, l, sense, out_side | two pass devices and a two-device series stack to one rail |
+| inverter | wn, wp, l, keeper_w, keeper_l, keeper_rail, stack_w, stack_tail | restoring inverter, with an optional keeper on its input and an optional two-device nMOS stack that shares its output diffusion |
