@@ -34,7 +34,7 @@ The cell is 3.84 um wide, eight 0.48 um sites, the same as sg13g2_xor2_1.
 The sweep took 394 runs and 8.3 CPU-minutes of ngspice, 3 min 25 s of wall time on 4 workers, and 13.2 CPU-minutes of user and system time for the whole command. build/sizing/sweep.txt holds every stage's table after `sizing.py sweep --output build/sizing/sweep.txt`.
 
 - The layout draws the output stack as one finger of at most 0.58 um. An earlier sweep of this tool that also offered two fingers (1.16 um) picked them, with a worst ratio of 1.054 against 1.065 and stack arcs of 471 and 476 ps cold against about 780. A second finger needs another arrangement of the cell, about two sites wider, and it still misses xor_cold_delay, so we kept one finger and the eight-site cell.
-- The keeper stage ranks a 1.00 um keeper best by ratio (1.060), but it needs a ninth site, and the 0.50 um keeper is within 0.01 of it.
+- The keeper stage ranks a 1.00 um keeper best by ratio (1.060), but it needs a ninth site, and the 0.50 um keeper is within 0.01 of it. A first one-finger sweep, with a tolerance of 0.005 and the keeper's length standing in for the site count, took the 1.00 um keeper and its ninth site for 0.005 of ratio. We then set the tolerance to 0.01 and the area to layout.py's site count, and ran the sweep above.
 - A smaller inverter nMOS lowers the worst ratio, but it slows X falling as A or B falls to over twice the kit's at 0.30 um. The bound of 1.30 keeps it at 0.50 um.
 - A larger inverter pMOS speeds X rising and slows the stack arcs, which it fights until the keeper lifts xn. The sweep takes 0.97 um, so every rise arc is faster than the kit's.
 
