@@ -39,6 +39,33 @@ def test_row_limits(row, inside, past):
     assert not sizing.ROWS[row].holds(float("nan"))
 
 
+# SPECIFICATION
+def test_rows_follow_the_specification():
+    rows = sizing.specification()
+    assert rows["xn_high"].corners == (("ss", 1.08), ("sf", 1.08))
+    assert rows["xn_write"].corners == (("ss", 1.08), ("sf", 1.08), ("fs", 1.08), ("ff", 1.32))
+    assert len(rows["static_ratio"].corners) == 5 and rows["static_ratio"].samples == 0
+    assert {row.temperatures for row in rows.values()} == {(-40, 125)}
+    assert rows["xn_high"].samples == rows["xn_write"].samples == 30
+    assert len(sizing.corners(rows["xn_write"], True)) == 4 * 2 * 30
+    assert len(sizing.corners(rows["xn_write"], False)) == 4 * 2
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing.limits.toml", "cannot be read"),
+    ("garbled.limits.toml", "cannot be read"),
+    ("unknown_corner.limits.toml", "unknown corners"),
+])
+def test_bad_specification_fails(case, message):
+    with pytest.raises(ValueError, match=message):
+        sizing.specification(CASES / case)
+
+
+def test_specification_without_a_bench_row_fails():
+    with pytest.raises(ValueError, match="no row for xor_static xor_write"):
+        sizing.specification(CASES / "unknown_corner.limits.toml", benches=("xor_write", "xor_static"))
+
+
 @pytest.mark.parametrize("row, inside, past", [
     ("xn_high", 0.9801, 0.9799),
     ("xn_write", 0.4999, 0.5001),

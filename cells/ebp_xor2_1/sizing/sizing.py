@@ -4,6 +4,7 @@ import importlib.util
 import itertools
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -18,6 +19,7 @@ LAYOUT = importlib.util.module_from_spec(importlib.util.spec_from_file_location(
 LAYOUT.__spec__.loader.exec_module(LAYOUT)
 
 SCHEMATIC = REPO / "cells/ebp_xor2_1/ebp_xor2_1.spice"
+SPECIFICATION = REPO / "signoff/ebpcell.limits.toml"
 BENCHES = REPO / "benches"
 BUILD = REPO / "build/sizing"
 
@@ -43,11 +45,6 @@ DEVICES = {
 }
 
 # CONDITIONS
-SEEDS = tuple(range(1, 31))
-TEMPERATURES = (-40, 125)
-HIGH_CORNERS = [("ss", 1.08), ("sf", 1.08)]
-WRITE_CORNERS = [("ss", 1.08), ("sf", 1.08), ("fs", 1.08), ("ff", 1.32)]
-STATIC_CORNERS = [("tt", 1.20), ("ss", 1.08), ("ff", 1.32), ("sf", 1.08), ("fs", 1.08)]
 COLD = spice.Corner("ss", 1.08, -40)
 HOT = spice.Corner("ss", 1.08, 125)
 PROBE_CORNERS = [spice.Corner("tt", 1.20, 25), spice.Corner("ss", 1.08, 125),
@@ -76,11 +73,47 @@ class Limit:
         return True
 
 
-ROWS = {
-    "xn_high": Limit(least=0.95),
-    "xn_write": Limit(most=1.0),
-    "static_ratio": Limit(most=2.0),
-}
+@dataclasses.dataclass(frozen=True)
+class Row:
+    bench: str
+    figure: str
+    limit: Limit
+    corners: tuple
+    temperatures: tuple
+    samples: int
+
+
+def specification(path=SPECIFICATION, benches=("xor_high", "xor_write", "xor_static")):
+    """{figure: Row} for the rows whose figures the given benches print, as the specification states them."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"specification {path} cannot be read: {error}") from None
+    corners = {corner["name"]: (corner["process"], corner["vdd"]) for corner in data.get("corner", [])}
+    rows = {}
+    for spec in data.get("spec", []):
+        bench, _, figure = spec["figure"].partition(".")
+        if bench not in benches:
+            continue
+        names = spec.get("corners", list(corners))
+        unknown = [name for name in names if name not in corners]
+        if unknown:
+            raise ValueError(f"specification {path}: row {spec['name']} names unknown corners {unknown}")
+        temperatures = spec.get("at", {}).get("temp")
+        if temperatures is None:
+            raise ValueError(f"specification {path}: row {spec['name']} has no temperatures")
+        temperatures = tuple(temperatures) if isinstance(temperatures, list) else (temperatures,)
+        rows[figure] = Row(bench, figure, Limit(least=spec.get("min"), most=spec.get("max")),
+                           tuple(corners[name] for name in names), temperatures, spec.get("samples", 0))
+    missing = sorted(set(benches) - {row.bench for row in rows.values()})
+    if missing:
+        raise ValueError(f"specification {path} has no row for {' '.join(missing)}")
+    return rows
+
+
+SPECIFIED = specification()
+ROWS = {figure: row.limit for figure, row in SPECIFIED.items()}
 # The sweep screens at the plain corners with these margins, and the mismatch run checks the rows themselves.
 SCREENS = {
     "xn_high": Limit(least=0.98),
@@ -182,19 +215,21 @@ def cells_for(sizes, extracted=None):
     return (netlist(sizes), spice.kit_cells())
 
 
-def corners(pairs, seeds=(None,)):
-    return [spice.Corner(process, vdd, temp, seed) for process, vdd in pairs for temp in TEMPERATURES for seed in seeds]
+def corners(row, mismatch):
+    seeds = range(1, row.samples + 1) if mismatch and row.samples else (None,)
+    return [spice.Corner(process, vdd, temp, seed)
+            for process, vdd in row.corners for temp in row.temperatures for seed in seeds]
 
 
-def row_jobs(cells, seeds):
-    jobs = [spice.Job(BENCHES / "xor_high.sp", corner, cells, ("xn_high", "xn_high_a", "xn_high_b"))
-            for corner in corners(HIGH_CORNERS, seeds)]
-    jobs += [spice.Job(BENCHES / "xor_write.sp", corner, cells, ("xn_write",) + tuple(f"xn_write_{n}" for n in range(1, 6)))
-             for corner in corners(WRITE_CORNERS, seeds)]
+def row_jobs(cells, mismatch):
     states = ("00", "01", "10", "11")
-    static = ("static_ratio",) + tuple(f"{kind}{state}" for kind in ("x_e", "xn_e", "x_k") for state in states)
-    jobs += [spice.Job(BENCHES / "xor_static.sp", corner, cells, static) for corner in corners(STATIC_CORNERS)]
-    return jobs
+    extra = {
+        "xn_high": ("xn_high_a", "xn_high_b"),
+        "xn_write": tuple(f"xn_write_{n}" for n in range(1, 6)),
+        "static_ratio": tuple(f"{kind}{state}" for kind in ("x_e", "xn_e", "x_k") for state in states),
+    }
+    return [spice.Job(BENCHES / f"{row.bench}.sp", corner, cells, (figure,) + extra[figure])
+            for figure, row in SPECIFIED.items() for corner in corners(row, mismatch)]
 
 
 def cold_jobs(cells):
@@ -222,7 +257,7 @@ def level_faults(result):
 
 
 def row_of(result):
-    return {"xor_high": "xn_high", "xor_write": "xn_write", "xor_static": "static_ratio"}[result.job.deck.stem]
+    return next(figure for figure, row in SPECIFIED.items() if row.bench == result.job.deck.stem)
 
 
 def worst_samples(results):
@@ -376,7 +411,7 @@ def evaluate_arcs(runner, sizes_list, tally):
 
 
 def screen(runner, candidates, tally):
-    jobs = [job for candidate in candidates for job in tagged(row_jobs(cells_for(candidate.sizes), (None,)), candidate.sizes)]
+    jobs = [job for candidate in candidates for job in tagged(row_jobs(cells_for(candidate.sizes), False), candidate.sizes)]
     results = runner.attempt(jobs)
     tally.add(results)
     count = len(results) // len(candidates)
@@ -418,7 +453,7 @@ def describe(value, result, unit):
 def check(runner, sizes, extracted, out):
     cells = cells_for(sizes, extracted)
     label = f"extracted netlists in {extracted}" if extracted else "schematic at " + size_text(sizes)
-    jobs = row_jobs(cells, SEEDS) + cold_jobs(cells) + probe_jobs(cells)
+    jobs = row_jobs(cells, True) + cold_jobs(cells) + probe_jobs(cells)
     if not extracted:
         jobs = tagged(jobs, sizes)
     results = runner.run(jobs)

@@ -1,0 +1,3 @@
+kind = "cells"
+[[spec]
+name = "xn_high"
