@@ -3,7 +3,9 @@ SIGNOFF ?= signoff
 export PDK_ROOT
 
 CELLS := ebp_xor2_1 ebp_mux2_1
-BENCH_KIT_CELLS := sg13g2_xor2_1 sg13g2_inv_1
+BENCH_KIT_CELLS := sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+TYPICAL := typ_1p20V_25C
 BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
@@ -12,9 +14,15 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+KIT_EXTRACTED := $(BENCH_KIT_CELLS:%=$(BUILD)/extracted/%.spice)
+TABLES := $(CORNERS:%=$(BUILD)/char/%.json)
+LIB := $(CORNERS:%=$(BUILD)/lib/ebpcell_%.lib)
 PCELLS := $(wildcard pcells/ebp/*.py)
+CHAR := $(wildcard char/*.py) ebpcell/spice.py ebpcell/celldef.py
+DEFINITIONS := $(CELLS:%=cells/%/cell.toml)
 
-.PHONY: all venv views gds lef verilog extract update signoff check test clean
+.PHONY: all venv views gds lef lib verilog extract update signoff check test clean
+.SECONDARY: $(TABLES)
 
 all: views
 
@@ -30,11 +38,13 @@ $(VENV)/ready:
 		|| $(PYTHON) -m pip install -q --disable-pip-version-check 'klayout==0.30.*'
 	touch $@
 
-views: gds lef verilog
+views: gds lef lib verilog
 
 gds: $(GDS)
 
 lef: $(LEF)
+
+lib: $(LIB)
 
 verilog: $(VERILOG)
 
@@ -48,17 +58,33 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/$$*.spice scripts/lefgen.tcl eb
 	$(PYTHON) -m ebpcell.lefgen $* $< cells/$*/$*.spice $@
 
 # MODEL
-$(BUILD)/verilog/%.v: cells/%/cell.toml ebpcell/vlog.py ebpcell/celldef.py | $(VENV)/ready
-	$(PYTHON) -m ebpcell.vlog $< $@
+$(BUILD)/verilog/%.v: cells/%/cell.toml $(BUILD)/lib/ebpcell_$(TYPICAL).lib ebpcell/vlog.py ebpcell/celldef.py \
+		char/reader.py | $(VENV)/ready
+	$(PYTHON) -m ebpcell.vlog $< $@ --liberty $(BUILD)/lib/ebpcell_$(TYPICAL).lib
 
 # EXTRACTION
 # Kit cells that the benches place are extracted too, so that both sides of a comparison carry wiring.
-extract: $(GDS)
-	$(SIGNOFF) extract signoff/ebpcell.toml $(CELLS) $(BENCH_KIT_CELLS)
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds
+	$(SIGNOFF) extract signoff/ebpcell.toml $*
+
+$(KIT_EXTRACTED):
+	$(SIGNOFF) extract signoff/ebpcell.toml $(notdir $(basename $@))
+
+# CHARACTERISATION
+# Each corner's runs print their ngspice CPU time, which .ci/run adds up from the JSON files.
+$(BUILD)/char/%.json: $(EXTRACTED) $(CHAR) $(DEFINITIONS) signoff/ebpcell.limits.toml | $(VENV)/ready
+	$(PYTHON) -m char.characterise --corner $* --cells $(CELLS) --out $@ --run $(BUILD)/char/$*
+
+$(BUILD)/lib/ebpcell_%.lib: $(BUILD)/char/%.json $(LEF) $(CHAR) | $(VENV)/ready
+	$(PYTHON) -m char.liberty $< $@ --cells $(CELLS) --lef $(BUILD)/lef
 
 # Copy the views just built over the committed ones, after a change to a cell.
-update: lef verilog
+update: lef lib verilog
 	cp $(LEF) lef/
+	mkdir -p lib
+	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 
 signoff: venv views

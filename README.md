@@ -6,12 +6,12 @@ ebpcell is a cell library for IHP SG13G2 built from pass-transistor and transmis
 
 We need the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with venv, KLayout's Python module, Magic, Netgen, ngspice and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. Two commands do all set-up:
 
-    make            # builds the library views: GDS, LEF and Verilog under build/
+    make            # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog under build/
     make check      # runs the tests and `signoff run signoff/ebpcell.toml`
 
 Either command first makes build/venv, a venv that sees the system's packages and adds pytest (and KLayout's module from PyPI where the system lacks it), and the steps after it run in that venv.
 
-After a change to a cell, `make update` copies the rebuilt LEF and Verilog over the committed views in lef/ and verilog/.
+After a change to a cell, `make update` copies the rebuilt LEF, Liberty and Verilog over the committed views in lef/, lib/ and verilog/.
 
 ## Cells
 
@@ -24,6 +24,36 @@ ebp_xor2_1 is the pass-transistor XNOR of the hybrid full-adder paper's Module 1
 
 Open items stand in signoff/pending.
 
+## Liberty
+
+char/ characterises the netlists that `signoff extract` writes, with the kit's models, at the three corners of the specification that carry a Liberty. `make` runs it and writes build/lib/ebpcell_<corner>.lib, and `make update` copies those files to lib/.
+
+| corner | process | VDD | temperature |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | tt | 1.20 V | 25 C |
+| slow_1p08V_125C | ss | 1.08 V | 125 C |
+| fast_1p32V_m40C | ff | 1.32 V | -40 C |
+
+We keep the kit's conventions so that our cells sit beside sg13g2_stdcell in one flow.
+
+- Delay is measured from 50 % of the input to 50 % of the output, and slew from 20 % to 80 %.
+- The tables are 7 x 7 on the kit's input slews (0.0186 to 2.5074 ns) and loads (0.001 to 0.3 pF), in ns, pF, pJ and pW.
+- The input edge is a straight ramp whose 20 % to 80 % time is the table's slew.
+- Each transient holds one input in one side state at one load, and carries a rise and a fall edge for each of the seven slews.
+
+Every side state is simulated at every grid point. States of one sense whose delays stay within 5 % of each other share a table, which keeps the slowest. Otherwise each state gets a `when` arc of its own, and a default arc beside them keeps the slowest of all, so that STA sees the slowest state for setup and the fastest for hold. The XOR arcs come out as the kit writes sg13g2_xor2_1, one positive and one negative unate arc per input beside a non-unate default.
+
+| figure | how it is measured |
+| --- | --- |
+| internal energy | charge from VDD in the edge's window times VDD, less leakage and less the charge that the load took times VDD |
+| input-pin energy | the same, for an input edge that leaves the output still (a select or a deselected data input) |
+| pin capacitance | charge from the input source over the swing, mean over slews, the largest over side states, with the range beside it |
+| leakage | power from every source at an operating point, in each input state, and their mean for the cell |
+
+The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc.
+
+doc/comparison.rst sets both cells beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, simulated by the same decks in one run.
+
 ## Benches
 
 The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and signoff runs them on the extracted netlists for the rows of the specification. ebpcell/spice.py runs the same decks outside signoff, on the schematic or on `make extract`'s netlists, which is how the sizing sweep uses them.
@@ -33,7 +63,7 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 | xor_high.sp | xn 5 ns after A = B = 1 is reached from A != B | xn_high |
 | xor_write.sp | time for A falling with B = 1 to pull xn below 0.1 VDD | xn_write |
 | xor_static.sp | static current over sg13g2_xor2_1's, in each input state | static_current |
-| xor_cold.sp | every arc's delay beside sg13g2_xor2_1's, at 0.3294 ns and 64.8 fF | xor_cold_delay, once the slow Liberty exists |
+| xor_cold.sp | every arc's delay beside sg13g2_xor2_1's, at 0.3294 ns and 64.8 fF, over the slow Liberty's by benches/cold_over_liberty.py | xor_cold_delay |
 | xor_probe.sp | X falling as B rises with A = 1, beside sg13g2_xor2_1 | none, quoted in the sizing report |
 
 ## PCells in the KLayout GUI
