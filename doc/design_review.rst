@@ -20,12 +20,12 @@ We keep here each finding of the design review of the first plan, of its second 
      - characterisation and CI over budget
      - high
      - multi-edge stimulus, 3 x 3 constraint grids, per-step budget
-     - .ci/run prints wall and CPU minutes per step; characteriser not built
+     - .ci/run prints wall and CPU minutes per step and the characterisation's CPU minutes per corner; constraint grids wait for the first sequential cell
    * - R3
      - one slowest side state is wrong for hold
      - high
      - every side state at every grid point, or `when` arcs
-     - characteriser not built (plan:char:side_state_arcs)
+     - char/ simulates every side state, and signoff's arcs check holds each `when` arc to its own state
    * - R4
      - PT XNOR node fails slow and cold
      - high
@@ -60,12 +60,12 @@ We keep here each finding of the design review of the first plan, of its second 
      - no timing limit at ss, 1.08 V, -40 C, where the XOR is slowest
      - high
      - row xor_cold_delay against the slow Liberty at 0.3294 ns and 64.8 fF
-     - spec row xor_cold_delay, pending until the Liberty exists; benches/xor_cold.sp measures the cold and hot delays meanwhile
+     - spec row xor_cold_delay (benches/xor_cold.sp against lib/ebpcell_slow_1p08V_125C.lib), missed and pending with its values
    * - S3 (second review, case 3)
      - the largest delay over side states hides hold violations
      - high
      - arcs whose side states differ by more than 5 % get one `when` arc each
-     - characteriser not built (plan:char:side_state_arcs)
+     - char/liberty.py, whose XOR arcs are one `when` arc per state beside a non-unate default, and signoff's arcs check
    * - S4
      - the six-transistor module cannot make X fall in time at ss, 1.08 V, -40 C at any size
      - high

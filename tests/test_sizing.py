@@ -42,13 +42,13 @@ def test_row_limits(row, inside, past):
 # SPECIFICATION
 def test_rows_follow_the_specification():
     rows = sizing.specification()
-    assert rows["xn_high"].corners == (("ss", 1.08), ("sf", 1.08))
-    assert rows["xn_write"].corners == (("ss", 1.08), ("sf", 1.08), ("fs", 1.08), ("ff", 1.32))
-    assert len(rows["static_ratio"].corners) == 5 and rows["static_ratio"].samples == 0
+    every = (("tt", 1.2), ("ss", 1.08), ("ff", 1.32), ("sf", 1.08), ("fs", 1.08))
+    assert rows["xn_high"].corners == rows["xn_write"].corners == rows["static_ratio"].corners == every
+    assert rows["static_ratio"].samples == 0
     assert {row.temperatures for row in rows.values()} == {(-40, 125)}
     assert rows["xn_high"].samples == rows["xn_write"].samples == 30
-    assert len(sizing.corners(rows["xn_write"], True)) == 4 * 2 * 30
-    assert len(sizing.corners(rows["xn_write"], False)) == 4 * 2
+    assert len(sizing.corners(rows["xn_write"], True)) == 5 * 2 * 30
+    assert len(sizing.corners(rows["xn_write"], False)) == 5 * 2
 
 
 @pytest.mark.parametrize("case, message", [
