@@ -162,21 +162,19 @@ def header(writer, name, corner):
     writer.attribute("voltage", number(corner["vdd"]))
     writer.close()
     writer.attribute("default_operating_conditions", name)
-    writer.open(f"lu_table_template ({DELAY_TEMPLATE})")
-    writer.attribute("variable_1", "input_net_transition")
-    writer.attribute("variable_2", "total_output_net_capacitance")
+    template(writer, "lu_table_template", DELAY_TEMPLATE, "input_net_transition", "total_output_net_capacitance")
+    template(writer, "power_lut_template", POWER_TEMPLATE, "input_transition_time", "total_output_net_capacitance")
+    template(writer, "power_lut_template", PASSIVE_TEMPLATE, "input_transition_time")
+
+
+def template(writer, kind, name, first, second=None):
+    writer.open(f"{kind} ({name})")
+    writer.attribute("variable_1", first)
+    if second:
+        writer.attribute("variable_2", second)
     writer.line(f'index_1 ("{index(SLEWS)}");')
-    writer.line(f'index_2 ("{index(LOADS)}");')
-    writer.close()
-    writer.open(f"power_lut_template ({POWER_TEMPLATE})")
-    writer.attribute("variable_1", "input_transition_time")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.line(f'index_1 ("{index(SLEWS)}");')
-    writer.line(f'index_2 ("{index(LOADS)}");')
-    writer.close()
-    writer.open(f"power_lut_template ({PASSIVE_TEMPLATE})")
-    writer.attribute("variable_1", "input_transition_time")
-    writer.line(f'index_1 ("{index(SLEWS)}");')
+    if second:
+        writer.line(f'index_2 ("{index(LOADS)}");')
     writer.close()
 
 

@@ -176,7 +176,7 @@ def test_lookup_gives_the_grid_value_at_every_point():
 
 
 def test_lookup_interpolates_between_points():
-    # A quarter of the way along index_1 and half along index_2, by hand:
+    # Bilinear weights a quarter of the way along index_1 and half along index_2:
     # 0.375 * 1 + 0.125 * 3 + 0.375 * 2 + 0.125 * 5 = 2.125; swapped axes would give 2.375.
     assert tables.lookup(SLEW_INDEX, LOAD_INDEX, GRID, 0.2, 0.055) == pytest.approx(2.125)
     assert tables.lookup(SLEW_INDEX, LOAD_INDEX, GRID, 0.75, 0.1) == pytest.approx(6.0)
