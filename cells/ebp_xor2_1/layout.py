@@ -90,6 +90,16 @@ def build(pass_wn=PASS_WN, pullup_wp=PULLUP_WP, inverter_wn=INVERTER_WN, inverte
     cell.riser(output_contact, LEVEL1, LEVEL2 + R.Cnt_a)
     cell.pin("A", t["A.diff"].x - HALF, t["A.diff"].y, t["A.diff"].x + HALF, LEVEL2 + R.Cnt_a)
 
+    # Via1 landing on A
+    # The level-2 wire is narrower than a Via1 with its enclosure, and A's riser has minimum
+    # spaces on both sides, so the router found no access to A in some placements. A pad that
+    # grows the wire down towards level 1, which still keeps its space, gives it one.
+    landing_x = (t["A.diff"].x + output_contact) / 2
+    landing_w = R.V1_a + 2 * R.V1_c1
+    landing_h = R.V1_a + 2 * R.V1_c
+    cell.wiring.metal(landing_x - landing_w / 2, LEVEL2 + R.Cnt_a - landing_h, landing_x + landing_w / 2,
+                      LEVEL2 + R.Cnt_a)
+
     # INPUT B ON LEVEL 1
     b_contact = t["A.diff"].x + PITCH
     rail_contact = output_contact - 2 * PAD - R.Gat_b
