@@ -1,9 +1,10 @@
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 SIGNOFF ?= signoff
 export PDK_ROOT
 
 CELLS := ebp_xor2_1 ebp_mux2_1
-BENCH_KIT_CELLS := sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1
+BENCH_KIT_CELLS := sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1 sg13g2_buf_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
 BUILD := build
@@ -21,7 +22,11 @@ PCELLS := $(wildcard pcells/ebp/*.py)
 CHAR := $(wildcard char/*.py) ebpcell/spice.py ebpcell/celldef.py
 DEFINITIONS := $(CELLS:%=cells/%/cell.toml)
 
-.PHONY: all venv views gds lef lib verilog extract update signoff check test clean
+TOUR := $(BUILD)/tour
+TOUR_RESULTS := $(TOUR)/results/ihp-sg13g2/tour/base
+
+.DELETE_ON_ERROR:
+.PHONY: all venv views gds lef lib verilog extract tour update signoff check test clean
 .SECONDARY: $(TABLES)
 
 all: views
@@ -80,20 +85,40 @@ $(BUILD)/char/%.json: $(EXTRACTED) $(CHAR) $(DEFINITIONS) signoff/ebpcell.limits
 $(BUILD)/lib/ebpcell_%.lib: $(BUILD)/char/%.json $(LEF) $(CHAR) | $(VENV)/ready
 	$(PYTHON) -m char.liberty $< $@ --cells $(CELLS) --lef $(BUILD)/lef
 
+# ROUTED TOUR
+# The committed block is checked against the generator's output by signoff's rebuilt check. ORFS
+# works in a run folder of its own under build/, and its log is kept there.
+$(BUILD)/blocks/tour.v: blocks/tour/generate.py signoff/ebpcell.toml $(DEFINITIONS) | $(VENV)/ready
+	mkdir -p $(dir $@)
+	$(PYTHON) blocks/tour/generate.py --out $@
+
+tour: $(TOUR)/placement.txt
+
+$(TOUR_RESULTS)/6_final.odb: blocks/tour/tour.v blocks/tour/config.mk blocks/tour/constraint.sdc blocks/tour/abut.tcl $(GDS) \
+		$(wildcard lef/*.lef) $(wildcard lib/*.lib) $(BUILD)/blocks/tour.v
+	rm -rf $(TOUR)
+	mkdir -p $(TOUR)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/tour/config.mk WORK_HOME=$(CURDIR)/$(TOUR) \
+		> $(TOUR)/orfs.log 2>&1 || { tail -40 $(TOUR)/orfs.log; exit 1; }
+
+$(TOUR)/placement.txt: $(TOUR_RESULTS)/6_final.odb blocks/tour/placement.py | $(VENV)/ready
+	$(PYTHON) blocks/tour/placement.py $(TOUR_RESULTS)/6_final.def --config signoff/ebpcell.toml --report $@
+
 # Copy the views just built over the committed ones, after a change to a cell.
-update: lef lib verilog
+update: lef lib verilog $(BUILD)/blocks/tour.v
 	cp $(LEF) lef/
 	mkdir -p lib
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
+	cp $(BUILD)/blocks/tour.v blocks/tour/tour.v
 
-signoff: venv views
+signoff: venv views tour
 	$(SIGNOFF) run signoff/ebpcell.toml
 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-check: venv views
+check: venv views tour
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run signoff/ebpcell.toml
 

@@ -1,0 +1,3 @@
+[library]
+cells = []
+lef = ["lef/{cell}.lef"]

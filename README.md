@@ -54,6 +54,15 @@ The Verilog models take their specify delays from the typical Liberty at 0.0966 
 
 doc/comparison.rst sets both cells beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, simulated by the same decks in one run.
 
+## Routed tour
+
+blocks/tour/ holds a structural block that places and routes every row cell of signoff/ebpcell.toml with ORFS on ihp-sg13g2, so that signoff's routed check sees our cells in a real block. `make check` builds it before it runs signoff.
+
+- blocks/tour/generate.py writes blocks/tour/tour.v from the configuration's cell list, four copies of each row cell in a chain of sg13g2_dfrbpq_1 flip-flops, each cell fed by the flops before it. signoff's rebuilt check holds the committed netlist equal to the generator's output.
+- ORFS takes the netlist as already synthesised, with our LEF, GDS and Liberty of each corner (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS). It runs in build/tour with detailed routing's seed fixed.
+- After detailed placement, blocks/tour/abut.tcl slides each row cell through empty sites until it touches a kit cell, since the placer leaves a site or more around most cells.
+- blocks/tour/placement.py then reads the routed DEF and fails unless each row cell sits in both row orientations and beside at least one kit cell that is no filler. Its report is build/tour/placement.txt.
+
 ## Benches
 
 The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and signoff runs them on the extracted netlists for the rows of the specification. ebpcell/spice.py runs the same decks outside signoff, on the schematic or on `make extract`'s netlists, which is how the sizing sweep uses them.
@@ -65,6 +74,7 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 | xor_static.sp | static current over sg13g2_xor2_1's, in each input state | static_current |
 | xor_cold.sp | every arc's delay beside sg13g2_xor2_1's, at 0.3294 ns and 64.8 fF, over the slow Liberty's by benches/cold_over_liberty.py | xor_cold_delay |
 | xor_probe.sp | X falling as B rises with A = 1, beside sg13g2_xor2_1 | none, quoted in the sizing report |
+| pt_path.sp | each edge's delay from a 0.0966 ns ramp through sg13g2_buf_1 and a diffusion input of ebp_xor2_1 or ebp_mux2_1 into four sg13g2_inv_1, beside OpenSTA's on the kit's Liberty and ours by benches/pt_path_error.py | pt_path_error |
 
 ## PCells in the KLayout GUI
 
