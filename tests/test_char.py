@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import re
 from pathlib import Path
 
@@ -22,17 +21,9 @@ DECK_LOAD = 0.0648
 
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on the PATH that prints a prepared output for every deck."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text('#!/bin/sh\ncat "$FAKE_NGSPICE_OUTPUT"\n')
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
+def fake_ngspice(tmp_path, ngspice_prints):
     def answer(case):
-        monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(CASES / case))
+        ngspice_prints(CASES / case)
         return spice.Runner(tmp_path / "runs", workers=1)
 
     return answer

@@ -1,6 +1,5 @@
 import copy
 import json
-import os
 import shutil
 from pathlib import Path
 
@@ -195,7 +194,7 @@ def test_missing_document_fails(tmp_path):
 
 # COMMAND LINE
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
+def bench(tmp_path, monkeypatch, ngspice_prints):
     """Netlists of all four cells, a kit with one LEF macro, a document and an ngspice that fails a measure."""
     netlists = tmp_path / "extracted"
     netlists.mkdir()
@@ -207,11 +206,7 @@ def bench(tmp_path, monkeypatch):
     (kit / "libs.tech/ngspice").mkdir(parents=True)
     (kit / "libs.tech/ngspice/.spiceinit").write_text("")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text(f'#!/bin/sh\ncat "{ROOT / "tests/cases/spice/failed.out"}"\n')
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    ngspice_prints(ROOT / "tests/cases/spice/failed.out")
     document = tmp_path / "comparison.rst"
     document.write_text(f"Comparison\n==========\n\n{compare.BEGIN}\n{compare.END}\n")
     return tmp_path

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import pytest
@@ -12,18 +11,9 @@ CORNER = spice.Corner("ss", 1.08, -40)
 
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice on the PATH that prints a prepared output and exits with a chosen code."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text('#!/bin/sh\ncat "$FAKE_NGSPICE_OUTPUT"\nexit "${FAKE_NGSPICE_EXIT:-0}"\n')
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
+def fake_ngspice(tmp_path, ngspice_prints):
     def answer(case, code=0):
-        monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(CASES / case))
-        monkeypatch.setenv("FAKE_NGSPICE_EXIT", str(code))
+        ngspice_prints(CASES / case, code)
         return spice.Runner(tmp_path / "runs", workers=1)
 
     return answer
