@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here each finding of the design review of the first plan, of its second review and of the review of the nine-transistor XOR, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+We keep here each finding of the design review of the first plan, of its second review, of the review of the nine-transistor XOR and of the review of the double-height slices, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -81,3 +81,28 @@ We keep here each finding of the design review of the first plan, of its second 
      - medium
      - operating point in each input state, with sg13g2_xor2_1 in the same deck as the reference
      - spec row static_current (benches/xor_static.sp)
+   * - T1
+     - with a NAND2 in the forward stage of both latches of ebp_xdfrbpq_1, RESET_B low with CLK high opened the slave to the master's 1, so Q rose on the release of reset with no clock edge
+     - high
+     - the master's NAND2 is its clocked feedback and the slave's NAND2 its forward stage, so Q is 0 for any CLK and stays 0 when RESET_B is released with CLK high
+     - spec row slice_reset and signoff's logic check, both waiting for ebp_xdfrbpq_1 (signoff/pending plan:cell:ebp_xdfrbpq_1)
+   * - T2
+     - the row split left 20 T (ebp_ser2_1) and 24 T (ebp_xdfrbpq_1) in the lower row and the upper row 40 % empty, so neither slice could meet its width goal
+     - high
+     - rows balanced by transistor count, with each crossing of the VDD rail counted as a poly track
+     - the [[goal]] on ebp_ser2_1.width_um in the specification, at most 5.76 um, and the goal of ebp_xdfrbpq_1 with that cell
+   * - T3
+     - constraint characterisation took about 140 CPU-minutes on 4 x 4 grids with 10-step searches at 3 corners
+     - high
+     - 3 x 3 grids on the kit's constraint points 0.0186, 0.51636 and 2.5074 ns, each search bracketed from the neighbouring point, and a budget of 40 CPU-minutes for the first release, measured on the first slice
+     - .ci/run prints the characterisation's CPU minutes per corner. The sequential characteriser comes with the Liberty of ebp_ser2_1, which is the next step and not built yet
+   * - T4
+     - at 15 and 16 sites the slices save 6.7 to 10.7 % of the proof block's cell area, short of its 15 % target
+     - medium
+     - width goals of 12 sites for ebp_ser2_1 and 14 for ebp_xdfrbpq_1, as dense as the kit's densest cells, with the target kept at 15 %
+     - the width goals of T2, and study/compare.py on both proof variants, not built (plan:goal:prbs7_ser4)
+   * - T5
+     - B of ebp_xdfrbpq_1 and S of ebp_ser2_1 entered on diffusion. STA holds such a pin static, so the delay that its driver added to the other inputs' paths went unseen
+     - medium
+     - every slice pin drives gates only, with inverters on D0, D1 and S of ebp_ser2_1 and two inverters on B of ebp_xdfrbpq_1
+     - the schematic of ebp_ser2_1 (cells/ebp_ser2_1/ebp_ser2_1.spice, inverters on S, D0 and D1) and signoff's lvs of its layout, with arcs on every pin once its Liberty is made

@@ -24,6 +24,36 @@ ebp_xor2_1 is the pass-transistor XNOR of the hybrid full-adder paper's Module 1
 
 Open items stand in signoff/pending.
 
+## Using the library in an ORFS design
+
+LEF, Liberty and Verilog are committed in lef/, lib/ and verilog/. GDS is not, so a design that uses our cells needs `make` run here first, which writes build/gds/<cell>.gds. The Makefile finds ORFS in `FLOW_HOME` (default /opt/orfs/flow, the ORFS flow folder with its Makefile) and the kit in `PDK_ROOT` (default /opt/pdk, which holds ihp-sg13g2).
+
+A design's config.mk names our views in these variables. blocks/tour/config.mk sets all of them but ADDITIONAL_SITES, as the tour holds no double-height cell yet.
+
+| variable | our files |
+| --- | --- |
+| ADDITIONAL_LEFS | lef/*.lef, which takes in lef/ebpcell_sites.lef with SITE ebp_dh |
+| ADDITIONAL_GDS | build/gds/<cell>.gds |
+| ADDITIONAL_TYP_LIBS | lib/ebpcell_typ_1p20V_25C.lib |
+| ADDITIONAL_SLOW_LIBS | lib/ebpcell_slow_1p08V_125C.lib |
+| ADDITIONAL_FAST_LIBS | lib/ebpcell_fast_1p32V_m40C.lib |
+| ADDITIONAL_SITES | ebp_dh, once a double-height cell is used |
+
+The ihp-sg13g2 platform builds each corner's Liberty list from its own variable. The generic ADDITIONAL_LIBS reaches none of them, so our Liberty must go in all three.
+
+ebp_ser2_1 is the first double-height cell. It stands on site ebp_dh, 0.48 x 7.56 um, CLASS CORE, SYMMETRY X Y. With ADDITIONAL_SITES = ebp_dh, OpenROAD builds ebp_dh rows beside the CoreSite rows. A double-height cell sits only on rows whose lower rail is VSS, in R0 or MX.
+
+A and B of ebp_xor2_1 and A0 and A1 of ebp_mux2_1 enter on diffusion, since they drive pass devices. S of ebp_mux2_1 and every pin of ebp_ser2_1 and the later double-height slices reach gates only. The driver charges the pass node through a diffusion input, so that input loads it 1.8 to 2.7 times as much as the kit's pin does, and a design should weigh that load where it lets synthesis take these cells. The table gives the figures of the comparison run in the Results section of Comparison with the kit's cells, at the typical corner.
+
+| pin | fF | kit pin | fF |
+| --- | --- | --- | --- |
+| ebp_xor2_1 A | 12.7 | sg13g2_xor2_1 A | 4.9 |
+| ebp_xor2_1 B | 12.3 | sg13g2_xor2_1 B | 4.6 |
+| ebp_mux2_1 A0 | 8.3 | sg13g2_mux2_1 A0 | 3.1 |
+| ebp_mux2_1 A1 | 7.4 | sg13g2_mux2_1 A1 | 4.1 |
+
+`make check` exits 0 on SIGNOFF OPEN as it does on SIGNOFF PASS. Once the tests pass, the last line it prints is signoff's verdict, and only SIGNOFF PASS is signed off. signoff/pending lists what is still open.
+
 ## Liberty
 
 char/ characterises the netlists that `signoff extract` writes, with the kit's models, at the three corners of the specification that carry a Liberty. `make` runs it and writes build/lib/ebpcell_<corner>.lib, and `make update` copies those files to lib/.
