@@ -15,13 +15,10 @@ ENDCAP = R.M1_c1
 HALF = CONT / 2
 
 
-class CellBuilder:
-    """One row cell: PCell instances, Metal1 and GatPoly wiring, frame, pins, flattened to one top cell."""
+class Row:
+    """Devices and wiring of one row, drawn in the row's own frame: nMOS below, pMOS above."""
 
-    def __init__(self, name, sites=None):
-        """sites None fits the width to the geometry, in whole sites."""
-        self.name = name
-        self.width = None if sites is None else sites * SITE_WIDTH
+    def __init__(self):
         self.wiring = Plan()
         self.instances = []
         self.placed = []
@@ -36,22 +33,6 @@ class CellBuilder:
         self.instances.append((pcell, parameters, x, mirror_axis))
         self.placed.append(placed)
         return placed
-
-    # WIDTH
-    def sites(self):
-        """Sites that hold every shape with half a space rule to each side wall, so that any
-        neighbour drawn the same way abuts cleanly."""
-        margins = {"Activ": R.Act_b / 2, "GatPoly": R.Gat_b / 2, "Cont": R.Cnt_b / 2, "Metal1": R.M1_b / 2}
-        right = 0.0
-        for plan in self.placed + [self.wiring]:
-            for layer, x0, _, x1, _ in plan.shapes:
-                if layer not in margins:
-                    continue
-                if x0 < margins[layer] - 1e-9:
-                    raise ValueError(f"{self.name}: {layer} at x = {x0:.3f} um is within "
-                                     f"{margins[layer]:g} um of the left wall")
-                right = max(right, x1 + margins[layer])
-        return math.ceil(right / SITE_WIDTH - 1e-6)
 
     # METAL1
     def riser(self, x, y0, y1):
@@ -129,45 +110,143 @@ class CellBuilder:
     def pin(self, name, x0, y0, x1, y1):
         self.pins.append((name, x0, y0, x1, y1))
 
+
+class CellBuilder(Row):
+    """A row cell of one or two rows: PCell instances, Metal1 and GatPoly wiring, frame and pins,
+    flattened to one top cell.
+
+    The upper row of a double-height cell is drawn in its own frame through self.upper and
+    flipped about the VDD rail, so that both rows share it and their pMOS face each other."""
+
+    def __init__(self, name, sites=None, rows=1):
+        """sites None fits the width to the geometry, in whole sites."""
+        super().__init__()
+        if rows not in (1, 2):
+            raise ValueError(f"{name}: a cell has one or two rows, not {rows}")
+        self.name = name
+        self.width = None if sites is None else sites * SITE_WIDTH
+        self.rows = rows
+        self.height = rows * ROW_HEIGHT
+        self.upper = Row() if rows == 2 else None
+        self.shared = Plan()
+        self.crossings = []
+        self.frame_pins = []
+
+    def row_plans(self):
+        """Every Plan of the cell with the cell's y, the upper row flipped."""
+        plans = self.placed + [self.wiring, self.shared]
+        if self.upper is not None:
+            plans += [part.flipped(self.height) for part in self.upper.placed + [self.upper.wiring]]
+        return plans
+
+    # WIDTH
+    def sites(self):
+        """Sites that hold every shape with half a space rule to each side wall, so that any
+        neighbour drawn the same way abuts cleanly."""
+        margins = {"Activ": R.Act_b / 2, "GatPoly": R.Gat_b / 2, "Cont": R.Cnt_b / 2, "Metal1": R.M1_b / 2}
+        right = 0.0
+        for plan in self.row_plans():
+            for layer, x0, _, x1, _ in plan.shapes:
+                if layer not in margins:
+                    continue
+                if x0 < margins[layer] - 1e-9:
+                    raise ValueError(f"{self.name}: {layer} at x = {x0:.3f} um is within "
+                                     f"{margins[layer]:g} um of the left wall")
+                right = max(right, x1 + margins[layer])
+        return math.ceil(right / SITE_WIDTH - 1e-6)
+
+    # RAIL CROSSING
+    def cross(self, x0, x1, low, high):
+        """GatPoly under the VDD rail of a double-height cell, from y = low in the lower row's frame
+        to y = high in the upper row's frame. The ntap under the rail is cut there (Gat.d)."""
+        if self.upper is None:
+            raise ValueError(f"{self.name}: only a double-height cell crosses its VDD rail")
+        R.require(round(x1 - x0, 6), "Gat_a", "rail crossing width")
+        self.shared.box("GatPoly", x0, low, x1, self.height - high)
+        self.crossings.append((min(x0, x1), max(x0, x1)))
+
+    def tap_pieces(self, width, cuts):
+        """Activ of the VDD tap as x ranges, cut at each crossing and rid of pieces too small to
+        keep Act.d, with the x of each tap contact."""
+        gaps = sorted((x0 - R.Gat_d, x1 + R.Gat_d) for x0, x1 in cuts)
+        pieces, start = [], 0.0
+        for left, right in gaps:
+            if left > start:
+                pieces.append((start, left))
+            start = max(start, right)
+        if start < width:
+            pieces.append((start, width))
+        area = 2 * TAP_HALF
+        kept = [(x0, x1) for x0, x1 in pieces if (x1 - x0) * area >= R.Act_d - 1e-9 or x0 <= 0 or x1 >= width]
+        reach = R.Cnt_c + HALF
+        clear = max(R.Cnt_f, R.Cnt_c + R.Gat_d) + HALF
+        contacts = []
+        for index in range(int(round(width / SITE_WIDTH))):
+            x = SITE_WIDTH * index + SITE_WIDTH / 2
+            inside = any(x0 + reach <= x + 1e-9 and x <= x1 - reach + 1e-9 for x0, x1 in kept)
+            far = all(x <= x0 - clear + 1e-9 or x >= x1 + clear - 1e-9 for x0, x1 in cuts)
+            if inside and far:
+                contacts.append(x)
+        return kept, contacts
+
     # FRAME
     def frame(self, target):
         if self.width is None:
             self.width = self.sites() * SITE_WIDTH
-        w = self.width
-        target.box("prBoundary", 0, 0, w, ROW_HEIGHT)
-        for y in (0.0, ROW_HEIGHT):
+        w, h = self.width, self.height
+        target.box("prBoundary", 0, 0, w, h)
+        for index in range(self.rows + 1):
+            y = index * ROW_HEIGHT
+            cuts = self.crossings if index % 2 else []
+            pieces, contacts = self.tap_pieces(w, cuts)
             target.box("Metal1", 0, y - RAIL_HALF, w, y + RAIL_HALF)
-            target.box("Activ", 0, y - TAP_HALF, w, y + TAP_HALF)
-            for index in range(int(round(w / SITE_WIDTH))):
-                target.contact(SITE_WIDTH * index + SITE_WIDTH / 2, y - HALF)
-        target.box("pSD", -PSD_OVERHANG, -PSD_TAP_HALF, w + PSD_OVERHANG, PSD_TAP_HALF)
+            for x0, x1 in pieces:
+                target.box("Activ", x0, y - TAP_HALF, x1, y + TAP_HALF)
+            for x in contacts:
+                target.contact(x, y - HALF)
+        for index in range(0, self.rows + 1, 2):
+            y = index * ROW_HEIGHT
+            target.box("pSD", -PSD_OVERHANG, y - PSD_TAP_HALF, w + PSD_OVERHANG, y + PSD_TAP_HALF)
         target.box("pSD", -PSD_OVERHANG, PSD_BOTTOM, w + PSD_OVERHANG, PSD_TOP)
-        target.box("NWell", -NWELL_OVERHANG, NWELL_BOTTOM, w + NWELL_OVERHANG, ROW_HEIGHT + TAP_HALF + NWELL_OVERHANG)
-        self.pins.append(("VSS", 0, -RAIL_HALF, w, RAIL_HALF))
-        self.pins.append(("VDD", 0, ROW_HEIGHT - RAIL_HALF, w, ROW_HEIGHT + RAIL_HALF))
+        if self.rows == 1:
+            target.box("NWell", -NWELL_OVERHANG, NWELL_BOTTOM, w + NWELL_OVERHANG,
+                       ROW_HEIGHT + TAP_HALF + NWELL_OVERHANG)
+        else:
+            target.box("pSD", -PSD_OVERHANG, h - PSD_TOP, w + PSD_OVERHANG, h - PSD_BOTTOM)
+            target.box("NWell", -NWELL_OVERHANG, NWELL_BOTTOM, w + NWELL_OVERHANG, h - NWELL_BOTTOM)
+        for index in range(self.rows + 1):
+            y = index * ROW_HEIGHT
+            self.frame_pins.append(("VDD" if index % 2 else "VSS", 0, y - RAIL_HALF, w, y + RAIL_HALF))
 
     # OUTPUT
+    def all_pins(self):
+        pins = list(self.pins)
+        if self.upper is not None:
+            pins += [(name, x0, self.height - y1, x1, self.height - y0) for name, x0, y0, x1, y1 in self.upper.pins]
+        return pins + self.frame_pins
+
     def build(self):
         layout = db.Layout()
         layout.dbu = DBU
         library()
         top = layout.create_cell(self.name)
-        for pcell, parameters, x, mirror_axis in self.instances:
-            variant = layout.create_cell(pcell, LIBRARY_NAME, parameters)
-            if variant is None:
-                raise RuntimeError(f"library {LIBRARY_NAME} has no PCell {pcell}")
-            if mirror_axis is None:
-                trans = db.Trans(0, False, nm(x), 0)
-            else:
-                trans = db.Trans(2, True, nm(2 * mirror_axis + x), 0)
-            top.insert(db.CellInstArray(variant.cell_index(), trans))
+        rows = [(self, False)] + ([(self.upper, True)] if self.upper is not None else [])
+        for row, flipped in rows:
+            for pcell, parameters, x, mirror_axis in row.instances:
+                variant = layout.create_cell(pcell, LIBRARY_NAME, parameters)
+                if variant is None:
+                    raise RuntimeError(f"library {LIBRARY_NAME} has no PCell {pcell}")
+                top.insert(db.CellInstArray(variant.cell_index(), self.placement(x, mirror_axis, flipped)))
         shapes = Plan()
+        self.frame_pins = []
         self.frame(shapes)
-        shapes.shapes += self.wiring.shapes
+        shapes.shapes += self.wiring.shapes + self.shared.shapes
+        if self.upper is not None:
+            shapes.shapes += self.upper.wiring.flipped(self.height).shapes
         shapes.draw(layout, top)
         pin_layer = layout.layer(*LAYERS["Metal1.pin"])
         text_layer = layout.layer(*LAYERS["Metal1.text"])
-        for name, x0, y0, x1, y1 in self.pins:
+        for name, x0, y0, x1, y1 in self.all_pins():
             top.shapes(pin_layer).insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
             text = db.Text(name, db.Trans(nm((x0 + x1) / 2), nm((y0 + y1) / 2)))
             top.shapes(text_layer).insert(text)
@@ -182,6 +261,13 @@ class CellBuilder:
             if cell.cell_index() != top.cell_index():
                 layout.delete_cell(cell.cell_index())
         return layout, top
+
+    def placement(self, x, mirror_axis, flipped):
+        """The transformation of a PCell instance; the upper row is mirrored about the VDD rail."""
+        dy = nm(self.height) if flipped else 0
+        if mirror_axis is None:
+            return db.Trans(0, flipped, nm(x), dy)
+        return db.Trans(2, not flipped, nm(2 * mirror_axis + x), dy)
 
     def write(self, path):
         layout, top = self.build()

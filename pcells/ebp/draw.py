@@ -41,6 +41,13 @@ class Plan:
         flipped.terminals = {name: term.mirrored(axis) for name, term in self.terminals.items()}
         return flipped
 
+    def flipped(self, height):
+        """The plan mirrored about y = height / 2, as the upper row of a double-height cell."""
+        flipped = Plan()
+        flipped.shapes = [(layer, x0, height - y1, x1, height - y0) for layer, x0, y0, x1, y1 in self.shapes]
+        flipped.terminals = {name: term.flipped(height) for name, term in self.terminals.items()}
+        return flipped
+
     def extent(self, layer="Activ", row=None):
         """Leftmost and rightmost x of a layer, in one row ("n" or "p") or in both."""
         middle = ROW_HEIGHT / 2
@@ -72,6 +79,12 @@ class Terminal:
             return None if value is None else 2 * axis - value
         x0, x1 = flip(self.x1), flip(self.x0)
         return Terminal(self.kind, flip(self.x), self.y, self.row, x0, x1, self.y0, self.y1)
+
+    def flipped(self, height):
+        def flip(value):
+            return None if value is None else height - value
+        y = None if self.y is None else height - self.y - CONT
+        return Terminal(self.kind, self.x, y, self.row, self.x0, self.x1, flip(self.y1), flip(self.y0))
 
     def __repr__(self):
         if self.kind == "gate":

@@ -8,6 +8,7 @@ USED = {
     "Act_a": "Min. Activ width",
     "Act_b": "Min. Activ space or notch",
     "Act_c": "Min. Activ drain/source extension",
+    "Act_d": "Min. Activ area",
     "Gat_a": "Min. GatPoly width",
     "Gat_b": "Min. GatPoly space or notch",
     "Gat_c": "Min. GatPoly extension over Activ (end cap)",
