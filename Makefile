@@ -4,6 +4,8 @@ SIGNOFF ?= signoff
 export PDK_ROOT
 
 CELLS := ebp_xor2_1 ebp_mux2_1
+# Cells with a Liberty, whose models take their specify delays from it
+CHARACTERISED := ebp_xor2_1 ebp_mux2_1
 BENCH_KIT_CELLS := sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1 sg13g2_buf_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
@@ -12,15 +14,21 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF := $(CELLS:%=$(BUILD)/lef/%.lef)
+SITES := $(BUILD)/lef/ebpcell_sites.lef
+LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(SITES)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+TIMED_VERILOG := $(CHARACTERISED:%=$(BUILD)/verilog/%.v)
 EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+CHARACTERISED_EXTRACTED := $(CHARACTERISED:%=$(BUILD)/extracted/%.spice)
+CHARACTERISED_LEF := $(CHARACTERISED:%=$(BUILD)/lef/%.lef)
 KIT_EXTRACTED := $(BENCH_KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 TABLES := $(CORNERS:%=$(BUILD)/char/%.json)
 LIB := $(CORNERS:%=$(BUILD)/lib/ebpcell_%.lib)
 PCELLS := $(wildcard pcells/ebp/*.py)
 CHAR := $(wildcard char/*.py) ebpcell/spice.py ebpcell/celldef.py
 DEFINITIONS := $(CELLS:%=cells/%/cell.toml)
+CHARACTERISED_DEFINITIONS := $(CHARACTERISED:%=cells/%/cell.toml)
+TYPICAL_LIB := $(BUILD)/lib/ebpcell_$(TYPICAL).lib
 
 TOUR := $(BUILD)/tour
 TOUR_RESULTS := $(TOUR)/results/ihp-sg13g2/tour/base
@@ -58,14 +66,21 @@ $(BUILD)/gds/%.gds: cells/%/layout.py $(PCELLS) | $(VENV)/ready
 	$(PYTHON) cells/$*/layout.py $@
 
 # ABSTRACT
+$(SITES): ebpcell/sites.py pcells/ebp/frame.py | $(VENV)/ready
+	$(PYTHON) -m ebpcell.sites $@
+
 .SECONDEXPANSION:
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/$$*.spice scripts/lefgen.tcl ebpcell/lefgen.py | $(VENV)/ready
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/$$*/$$*.spice scripts/lefgen.tcl ebpcell/lefgen.py ebpcell/sites.py \
+		pcells/ebp/frame.py | $(VENV)/ready
 	$(PYTHON) -m ebpcell.lefgen $* $< cells/$*/$*.spice $@
 
 # MODEL
-$(BUILD)/verilog/%.v: cells/%/cell.toml $(BUILD)/lib/ebpcell_$(TYPICAL).lib ebpcell/vlog.py ebpcell/celldef.py \
-		char/reader.py | $(VENV)/ready
-	$(PYTHON) -m ebpcell.vlog $< $@ --liberty $(BUILD)/lib/ebpcell_$(TYPICAL).lib
+# Only the characterised cells are in the typical Liberty, and vlog fails for a cell that it lacks.
+$(TIMED_VERILOG): $(TYPICAL_LIB)
+$(TIMED_VERILOG): LIBERTY := --liberty $(TYPICAL_LIB)
+
+$(BUILD)/verilog/%.v: cells/%/cell.toml ebpcell/vlog.py ebpcell/celldef.py char/reader.py | $(VENV)/ready
+	$(PYTHON) -m ebpcell.vlog $< $@ $(LIBERTY)
 
 # EXTRACTION
 # Kit cells that the benches place are extracted too, so that both sides of a comparison carry wiring.
@@ -79,11 +94,12 @@ $(KIT_EXTRACTED):
 
 # CHARACTERISATION
 # Each corner's runs print their ngspice CPU time, which .ci/run adds up from the JSON files.
-$(BUILD)/char/%.json: $(EXTRACTED) $(CHAR) $(DEFINITIONS) signoff/ebpcell.limits.toml | $(VENV)/ready
-	$(PYTHON) -m char.characterise --corner $* --cells $(CELLS) --out $@ --run $(BUILD)/char/$*
+$(BUILD)/char/%.json: $(CHARACTERISED_EXTRACTED) $(CHAR) $(CHARACTERISED_DEFINITIONS) signoff/ebpcell.limits.toml \
+		| $(VENV)/ready
+	$(PYTHON) -m char.characterise --corner $* --cells $(CHARACTERISED) --out $@ --run $(BUILD)/char/$*
 
-$(BUILD)/lib/ebpcell_%.lib: $(BUILD)/char/%.json $(LEF) $(CHAR) | $(VENV)/ready
-	$(PYTHON) -m char.liberty $< $@ --cells $(CELLS) --lef $(BUILD)/lef
+$(BUILD)/lib/ebpcell_%.lib: $(BUILD)/char/%.json $(CHARACTERISED_LEF) $(CHAR) | $(VENV)/ready
+	$(PYTHON) -m char.liberty $< $@ --cells $(CHARACTERISED) --lef $(BUILD)/lef
 
 # ROUTED TOUR
 # The committed block is checked against the generator's output by signoff's rebuilt check. ORFS

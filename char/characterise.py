@@ -35,8 +35,14 @@ def corner_of(name, limits=LIMITS):
 
 
 # JOBS
+def combinational(cell, definition):
+    if "ff" in definition:
+        raise CharacteriseError(f"{cell} is sequential, and the characteriser takes combinational cells only")
+
+
 def jobs(definition, cell, netlist, corner, folder):
     """One transient per sensitising arc and load, one per arc that moves no output, and one leakage deck."""
+    combinational(cell, definition)
     cell_ports = decks.ports(netlist, cell)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -152,6 +158,7 @@ def characterise(definitions, corner, runner, folder, netlists):
     """Every cell of definitions (cell name to definition) at one corner, with the runs' CPU seconds."""
     work = []
     for cell, definition in definitions.items():
+        combinational(cell, definition)
         netlist = Path(netlists) / f"{cell}.spice"
         if not netlist.is_file():
             raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from ebpcell import spice
-from ebpcell.celldef import CellDefinitionError, load
+from ebpcell.celldef import CellDefinitionError, kit_cells, load
 
 from . import characterise, decks, plan
 from .liberty import LibertyError, lef_area
@@ -36,7 +36,10 @@ def sides(cells, netlists, lefs):
         definition = load(ROOT / "cells" / ours / "cell.toml")
         if len(definition["outputs"]) != 1:
             raise CompareError(f"{ours}: the comparison takes cells with one output")
-        kit = definition["kit_cell"]
+        kits = kit_cells(definition)
+        if len(kits) != 1:
+            raise CompareError(f"{ours}: the comparison takes one kit cell, not {' + '.join(kits)}")
+        kit = kits[0]
         for cell in (ours, kit):
             netlist = Path(netlists) / f"{cell}.spice"
             if not netlist.is_file():

@@ -4,11 +4,15 @@ from pathlib import Path
 
 from char import reader, tables
 
-from .celldef import CellDefinitionError, load, verilog_expression
+from .celldef import STATE, CellDefinitionError, edge, load, verilog_expression
 
 # Specify delays are the typical Liberty's at this input slew (ns) and load (pF).
 SPECIFY_SLEW = 0.0966
 SPECIFY_LOAD = 0.0234
+
+
+class ModelError(ValueError):
+    pass
 
 
 def delay(timing, name):
@@ -21,6 +25,9 @@ def delay(timing, name):
 
 def specify(definition, liberty):
     cell = liberty.child("cell", definition["cell"])
+    if "ff" in definition:
+        raise ModelError(f"{definition['cell']}: vlog takes no specify delays of a sequential cell; "
+                         "write its model without --liberty")
     lines = []
     for output in definition["outputs"]:
         timings = cell.child("pin", output).children("timing")
@@ -38,6 +45,18 @@ def specify(definition, liberty):
     return ["  specify"] + lines + ["  endspecify", ""]
 
 
+def flip_flop(flop):
+    clock, rising = edge(flop["clocked_on"], "clocked_on")
+    events = [f"{'posedge' if rising else 'negedge'} {clock}"]
+    update = f"{STATE} <= {verilog_expression(flop['next_state'])};"
+    body = [f"    {update}"]
+    if "clear" in flop:
+        pin, high = edge(flop["clear"], "clear")
+        events.append(f"{'posedge' if high else 'negedge'} {pin}")
+        body = [f"    if ({pin if high else '~' + pin})", f"      {STATE} <= 1'b0;", "    else", f"      {update}"]
+    return [f"  reg {STATE};", "", f"  always @({' or '.join(events)})"] + body + [""]
+
+
 def model(definition, source, liberty=None, liberty_source=None):
     cell = definition["cell"]
     outputs = list(definition["outputs"])
@@ -52,6 +71,8 @@ def model(definition, source, liberty=None, liberty_source=None):
         f"  input {', '.join(inputs)};",
         "",
     ]
+    if "ff" in definition:
+        lines += flip_flop(definition["ff"])
     for output, function in definition["outputs"].items():
         lines.append(f"  assign {output} = {verilog_expression(function)};")
     lines.append("")
@@ -71,7 +92,7 @@ def main(argv=None):
         definition = load(arguments.definition)
         liberty = reader.read(arguments.liberty) if arguments.liberty else None
         text = model(definition, arguments.definition, liberty, arguments.liberty)
-    except (CellDefinitionError, reader.ReadError, tables.TableError) as error:
+    except (CellDefinitionError, ModelError, reader.ReadError, tables.TableError) as error:
         print(f"vlog: {error}", file=sys.stderr)
         return 1
     target = Path(arguments.output)

@@ -1,6 +1,7 @@
 set cell $::env(LEF_CELL)
 set gds $::env(LEF_GDS)
 set spice $::env(LEF_SPICE)
+set site $::env(LEF_SITE)
 set output $::env(LEF_OUT)
 
 if {![file exists $gds]} {
@@ -50,8 +51,9 @@ foreach name $order {
 }
 
 # ABSTRACT
+# -nomaster leaves GatPoly out of PORT and OBS, so that routing sees Metal1 alone, as in the kit's LEF.
 property LEFclass CORE
-property LEFsite CoreSite
+property LEFsite $site
 property LEFsymmetry "X Y"
-lef write $output
+lef write $output -nomaster
 quit -noprompt

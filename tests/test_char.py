@@ -279,6 +279,21 @@ def test_function_of_an_undefined_input_fails():
         plan.arcs({"inputs": ["A", "B"], "outputs": {"X": "A & C"}})
 
 
+# SEQUENTIAL CELLS
+def test_characteriser_refuses_a_sequential_cell(tmp_path, capsys):
+    assert characterise.main(["--corner", "typ_1p20V_25C", "--cells", "ebp_ser2_1", "--out",
+                              str(tmp_path / "typ.json"), "--run", str(tmp_path / "run"), "--workers", "1"]) == 1
+    assert "ebp_ser2_1 is sequential" in capsys.readouterr().err
+    assert not (tmp_path / "typ.json").exists()
+
+
+def test_jobs_refuse_a_sequential_cell(tmp_path, port_netlists):
+    with pytest.raises(characterise.CharacteriseError, match="ebp_ser2_1 is sequential"):
+        characterise.jobs(load(ROOT / "cells/ebp_ser2_1/cell.toml"), "ebp_ser2_1", port_netlists / "ebp_xor2_1.spice",
+                          TYPICAL, tmp_path / "decks")
+    assert not (tmp_path / "decks").exists()
+
+
 # LIBERTY READER
 TABLE = 'cell_rise (delay_7x7) {{ {index} values ("0.5", "{second}"); }}'
 

@@ -235,6 +235,13 @@ def test_missing_lef_names_the_file(bench, capsys):
     assert f"no LEF {bench / 'nolef/ebp_xor2_1.lef'}" in capsys.readouterr().err
 
 
+def test_a_cell_of_several_kit_cells_is_refused(bench, capsys):
+    assert compare.main(arguments(bench, cells=("ebp_ser2_1",))) == 1
+    assert "ebp_ser2_1: the comparison takes one kit cell, not sg13g2_mux2_1 + sg13g2_dfrbpq_1" \
+        in capsys.readouterr().err
+    assert not (bench / "run").exists()
+
+
 def test_kit_lef_without_the_macro_fails(bench, capsys):
     assert compare.main(arguments(bench, cells=("ebp_mux2_1",))) == 1
     assert "sg13g2_stdcell.lef has no MACRO sg13g2_mux2_1" in capsys.readouterr().err

@@ -1,4 +1,5 @@
 import importlib.util
+import shutil
 from pathlib import Path
 
 import pytest
@@ -36,6 +37,15 @@ def test_generator_refuses_a_cell_that_no_lef_holds():
 def test_generator_refuses_a_missing_configuration():
     with pytest.raises(generate.TourError, match="cannot read"):
         generate.row_cells(CASES / "missing.toml")
+
+
+def test_generator_refuses_a_sequential_cell(tmp_path):
+    (tmp_path / "cells/ebp_ser2_1").mkdir(parents=True)
+    shutil.copy(ROOT / "cells/ebp_ser2_1/cell.toml", tmp_path / "cells/ebp_ser2_1/cell.toml")
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "lef/ebp_ser2_1.lef").write_text("MACRO ebp_ser2_1\nEND ebp_ser2_1\n")
+    with pytest.raises(generate.TourError, match="ebp_ser2_1 is sequential"):
+        generate.row_definitions(["ebp_ser2_1"], ["lef/{cell}.lef"], root=tmp_path)
 
 
 def test_block_holds_every_row_cell_between_flops(tmp_path):

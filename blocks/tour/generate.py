@@ -44,6 +44,17 @@ def check_lef(cell, lefs, root=ROOT):
     raise TourError(f"no LEF among {', '.join(lefs)} has MACRO {cell}")
 
 
+def row_definitions(cells, lefs, root=ROOT):
+    found = []
+    for cell in cells:
+        check_lef(cell, lefs, root)
+        definition = load(Path(root) / "cells" / cell / "cell.toml")
+        if "ff" in definition:
+            raise TourError(f"{cell} is sequential, and the tour places combinational row cells only")
+        found.append((cell, definition))
+    return found
+
+
 def netlist(definitions):
     """A flip-flop chain in which every row cell drives the next flop from the flops before it.
 
@@ -91,10 +102,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         cells, lefs = row_cells(arguments.config)
-        definitions = []
-        for cell in cells:
-            check_lef(cell, lefs)
-            definitions.append((cell, load(ROOT / "cells" / cell / "cell.toml")))
+        definitions = row_definitions(cells, lefs)
     except (TourError, CellDefinitionError) as error:
         print(f"tour: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,7 @@
+cell = "ebp_garbledfunction"
+kit_cell = "sg13g2_xor2_1"
+inputs = ["A", "B"]
+supplies = ["VDD", "VSS"]
+
+[outputs]
+X = "A ^ ^ B"

@@ -11,7 +11,7 @@ We need the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11 with venv, KLayout's
 
 Either command first makes build/venv, a venv that sees the system's packages and adds pytest (and KLayout's module from PyPI where the system lacks it), and the steps after it run in that venv.
 
-After a change to a cell, `make update` copies the rebuilt LEF, Liberty and Verilog over the committed views in lef/, lib/ and verilog/.
+After a change to a cell, `make update` copies the rebuilt LEF, Liberty and Verilog over the committed views in lef/, lib/ and verilog/. lef/ also holds ebpcell_sites.lef, which ebpcell/sites.py writes from the frame in pcells/ebp/frame.py.
 
 ## Cells
 
@@ -22,7 +22,38 @@ After a change to a cell, `make update` copies the rebuilt LEF, Liberty and Veri
 
 ebp_xor2_1 is the pass-transistor XNOR of the hybrid full-adder paper's Module 1 with a restoring inverter and a keeper, plus a two-device nMOS stack from X to VSS that pulls X low when A = B = 1. cells/ebp_xor2_1/sizing holds the sweep that chose its sizes and a report of the runs.
 
+ebp_ser2_1 (Q <= S ? D1 : D0 on CLK rise, no reset) has its schematic and definition in cells/ebp_ser2_1/. Its layout is not drawn yet, so it is in neither CELLS of the Makefile nor [library] cells of signoff/ebpcell.toml.
+
 Open items stand in signoff/pending.
+
+### Cell definitions
+
+Each cells/<cell>/cell.toml names the cell's pins, its Liberty functions and the kit cells that it is compared with. Functions are written as the kit's Liberty writes them, with `!`, `&`, `|`, `^` and parentheses, and a function that does not parse is refused.
+
+| key | holds |
+| --- | --- |
+| cell | the cell's name, which is also its folder's |
+| kit_cell | one kit cell, or a list of the kit cells that the cell stands for |
+| inputs, supplies | pin names |
+| [outputs] | each output's function of the inputs, or of IQ in a sequential cell |
+| [ff] | next_state and clocked_on, and clear where the cell has an asynchronous clear, as in the kit's flip-flops |
+
+A sequential cell has an [ff] table, and its outputs read the stored state IQ. clocked_on and clear are one input each, written `CLK` or `!RESET_B`, and next_state is a function of the inputs. ebp_ser2_1 has `kit_cell = ["sg13g2_mux2_1", "sg13g2_dfrbpq_1"]`, the pair that it replaces. char.compare takes only cells with one kit cell, and both the characteriser and blocks/tour/generate.py refuse a sequential cell for now.
+
+## Abstracts and sites
+
+ebpcell/lefgen.py writes each cell's LEF with Magic's `lef write` (scripts/lefgen.tcl). We keep the LEF in the kit's form, so that OpenROAD reads it as it reads sg13g2_stdcell.lef.
+
+- Magic's `-nomaster` option leaves GatPoly out, so each PIN's PORT is Metal1 and the rest of the cell's Metal1 is OBS.
+- Magic writes NOWIREEXTENSIONATPIN whatever it is told, and OpenROAD warns that the statement is obsolete, so lefgen.py drops that line.
+- lefgen.py reads Magic's LEF back and fails on a line that it cannot place, on a PORT or OBS on any layer but Metal1, and on a SITE other than the one it asked for.
+
+lefgen.py takes the site from the height of the cell's prBoundary (189/4) in the GDS, before Magic runs. Any other height fails the step.
+
+| site | size um | defined in |
+| --- | --- | --- |
+| CoreSite | 0.48 x 3.78 | the kit's LEF |
+| ebp_dh | 0.48 x 7.56 | lef/ebpcell_sites.lef |
 
 ## Liberty
 
@@ -50,7 +81,7 @@ Every side state is simulated at every grid point. States of one sense whose del
 | pin capacitance | charge from the input source over the swing, mean over slews, the largest over side states, with the range beside it |
 | leakage | power from every source at an operating point, in each input state, and their mean for the cell |
 
-The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc.
+The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc. Only the cells in CHARACTERISED of the Makefile are characterised and get `--liberty`, and ebpcell/vlog.py fails when the Liberty lacks the cell. A sequential cell's model holds `reg IQ`, updated from next_state on the clock edge and cleared at once by clear, with `assign Q = IQ`. It has no specify block yet, and vlog refuses a Liberty for it.
 
 doc/comparison.rst sets both cells beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, simulated by the same decks in one run.
 
