@@ -15,6 +15,52 @@ ENDCAP = R.M1_c1
 HALF = CONT / 2
 
 
+def frame_faults(layout, top, rows):
+    """How a drawn cell's frame differs from the planned one: prBoundary, rails and their pins,
+    taps under the VSS rails and the NWell, each to the nanometre."""
+    box = top.dbbox()
+    boundary = db.Region(top.shapes(layout.find_layer(*LAYERS["prBoundary"])))
+    width = boundary.bbox().to_dtype(DBU).width() if not boundary.is_empty() else box.width()
+    height = rows * ROW_HEIGHT
+    faults = []
+
+    def region(name):
+        index = layout.find_layer(*LAYERS[name])
+        return db.Region() if index is None else db.Region(top.shapes(index)).merged()
+
+    def exact(name, x0, y0, x1, y1, what):
+        expected = db.Region(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+        if not (region(name) ^ expected).is_empty():
+            faults.append(f"{what} is not {name} from ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+
+    def holds(name, x0, y0, x1, y1, what):
+        expected = db.Region(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+        if not (expected - region(name)).is_empty():
+            faults.append(f"{what} does not cover ({x0:.3f}, {y0:.3f}) to ({x1:.3f}, {y1:.3f})")
+
+    exact("prBoundary", 0, 0, width, height, "prBoundary")
+    pins = db.Region(top.shapes(layout.find_layer(*LAYERS["Metal1.pin"])))
+    labels = {}
+    for shape in top.shapes(layout.find_layer(*LAYERS["Metal1.text"])).each():
+        labels.setdefault(shape.text_string, []).append(shape.dtext.y)
+    for index in range(rows + 1):
+        y = index * ROW_HEIGHT
+        name = "VDD" if index % 2 else "VSS"
+        rail = db.Box(nm(0), nm(y - RAIL_HALF), nm(width), nm(y + RAIL_HALF))
+        holds("Metal1", 0, y - RAIL_HALF, width, y + RAIL_HALF, f"{name} rail at y = {y:.2f}")
+        if not (db.Region(rail) - pins).is_empty() or not any(abs(at - y) < 1e-6 for at in labels.get(name, [])):
+            faults.append(f"{name} rail at y = {y:.2f} has no pin of its own")
+        outside = db.Region(db.Box(nm(0), nm(y - RAIL_HALF - 0.005), nm(width), nm(y + RAIL_HALF + 0.005))) \
+            - db.Region(rail)
+        if not (outside & region("Metal1")).is_empty():
+            faults.append(f"{name} rail at y = {y:.2f} is wider than {2 * RAIL_HALF:g} um")
+        if not index % 2:
+            holds("Activ", 0, y - TAP_HALF, width, y + TAP_HALF, f"ptap under the VSS rail at y = {y:.2f}")
+    top_edge = ROW_HEIGHT + TAP_HALF + NWELL_OVERHANG if rows == 1 else height - NWELL_BOTTOM
+    exact("NWell", -NWELL_OVERHANG, NWELL_BOTTOM, width + NWELL_OVERHANG, top_edge, "NWell")
+    return faults
+
+
 class Row:
     """Devices and wiring of one row, drawn in the row's own frame: nMOS below, pMOS above."""
 
