@@ -22,7 +22,7 @@ After a change to a cell, `make update` copies the rebuilt LEF, Liberty and Veri
 
 ebp_xor2_1 is the pass-transistor XNOR of the hybrid full-adder paper's Module 1 with a restoring inverter and a keeper, plus a two-device nMOS stack from X to VSS that pulls X low when A = B = 1. cells/ebp_xor2_1/sizing holds the sweep that chose its sizes and a report of the runs.
 
-ebp_ser2_1 (Q <= S ? D1 : D0 on CLK rise, no reset) has its schematic and definition in cells/ebp_ser2_1/. Its layout is not drawn yet, so it is in neither CELLS of the Makefile nor [library] cells of signoff/ebpcell.toml.
+ebp_ser2_1 (Q <= S ? D1 : D0 on CLK rise, no reset) has its 32-transistor schematic, its definition and its sizing in cells/ebp_ser2_1/, with the sweep and its report in cells/ebp_ser2_1/sizing. Its layout is not drawn yet, so it is in neither CELLS of the Makefile nor [library] cells of signoff/ebpcell.toml. The note Floorplan of ebp_ser2_1 in the same folder records how the slice can be routed on the double-height frame.
 
 Open items stand in signoff/pending.
 
@@ -135,6 +135,9 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 | xor_static.sp | static current over sg13g2_xor2_1's, in each input state | static_current |
 | xor_cold.sp | every arc's delay beside sg13g2_xor2_1's, at 0.3294 ns and 64.8 fF, over the slow Liberty's by benches/cold_over_liberty.py | xor_cold_delay |
 | xor_probe.sp | X falling as B rises with A = 1, beside sg13g2_xor2_1 | none, quoted in the sizing report |
+| ser_clock.sp | CLK to Q for each edge of Q, CLK charge and Q late in each CLK low phase, beside sg13g2_dfrbpq_1, and sg13g2_mux2_1's delay for each pin and side state | none, read by the sizing of ebp_ser2_1 |
+| ser_timing.sp | one copy of ebp_ser2_1 for each setup or hold case, each at its own data-to-clock time | none, read by the sizing of ebp_ser2_1 |
+| ser_kit_timing.sp | the same cases for sg13g2_dfrbpq_1 on D | none, read by the sizing of ebp_ser2_1 |
 | pt_path.sp | each edge's delay from a 0.0966 ns ramp through sg13g2_buf_1 and a diffusion input of ebp_xor2_1 or ebp_mux2_1 into four sg13g2_inv_1, beside OpenSTA's on the kit's Liberty and ours by benches/pt_path_error.py | pt_path_error |
 
 ## PCells in the KLayout GUI

@@ -45,3 +45,5 @@ We searched device orders for each row (diffusion shared wherever a net allows, 
 
 - The layout, LEF, Verilog, logic check and planted fault of ebp_ser2_1 wait for the cell, and each stands in signoff/pending.
 - The width goal of 5.76 um stays pending until the layout measures it.
+- The sizing chose 0.50 and 0.58 um for the slave's inverter and gate nMOS, wider than the 0.35 um that a lane along the upper VSS rail allows under them. The layout either narrows them and sizes again, or carries cn another way.
+- CLK to Q with Q falling meets its bound on the schematic by 1.6 ps, so the extracted cell may miss it (Sizing of ebp_ser2_1, Figures at the chosen widths).
