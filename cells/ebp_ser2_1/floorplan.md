@@ -20,7 +20,7 @@ Each row has three Metal1 levels in the channel between its nMOS and pMOS (L1, L
 
 ## What the study found
 
-We searched device orders for each row (diffusion shared wherever a net allows, gate columns the same net in nMOS and pMOS) and routed the candidates by hand against the resources above.
+We searched device orders for each row (diffusion shared wherever a net allows, gate columns the same net in nMOS and pMOS) and worked out the routing of each candidate against the resources above.
 
 | block | transistors | width um | order |
 | --- | --- | --- | --- |
