@@ -90,7 +90,7 @@ We keep here each finding of the design review of the first plan, of its second 
      - the row split left 20 T (ebp_ser2_1) and 24 T (ebp_xdfrbpq_1) in the lower row and the upper row 40 % empty, so neither slice could meet its width goal
      - high
      - rows balanced by transistor count, with each crossing of the VDD rail counted as a poly track
-     - the [[goal]] on ebp_ser2_1.width_um in the specification, at most 5.76 um, unmeasured until the layout is drawn (signoff/pending ebpcell:goals:ebp_ser2_1.width_um), and the goal of ebp_xdfrbpq_1 with that cell
+     - the [[goal]] on ebp_ser2_1.width_um in the specification, at most 5.76 um. The drawn cell has 14 T in the lower row and 18 T in the upper row and measures 6.72 um in signoff's goals check, so the goal stands open (signoff/pending ebpcell:goals:ebp_ser2_1.width_um). The goal of ebp_xdfrbpq_1 comes with that cell
    * - T3
      - constraint characterisation took about 140 CPU-minutes on 4 x 4 grids with 10-step searches at 3 corners
      - high
@@ -105,4 +105,4 @@ We keep here each finding of the design review of the first plan, of its second 
      - B of ebp_xdfrbpq_1 and S of ebp_ser2_1 entered on diffusion. STA holds such a pin static, so the delay that its driver added to the other inputs' paths went unseen
      - medium
      - every slice pin drives gates only, with inverters on D0, D1 and S of ebp_ser2_1 and two inverters on B of ebp_xdfrbpq_1
-     - the schematic of ebp_ser2_1 (cells/ebp_ser2_1/ebp_ser2_1.spice, inverters on S, D0 and D1) and signoff's lvs of its layout once it is drawn (signoff/pending plan:cell:ebp_ser2_1), with arcs on every pin once its Liberty is made
+     - signoff's lvs of ebp_ser2_1 against its schematic, which has inverters on S, D0 and D1, and arcs on every pin once its Liberty is made (signoff/pending ebpcell:arcs:ebp_ser2_1/*)

@@ -83,8 +83,14 @@ def test_crossing_cuts_the_ntap_and_its_contacts():
 def test_ntap_piece_under_the_area_rule_is_dropped():
     cell, _, _ = drawn(2, crossings=[(1.0, 1.13), (1.5, 1.63)])
     pieces, _ = cell.tap_pieces(cell.width, cell.crossings)
-    assert all(x0 <= 0 or x1 >= cell.width or (x1 - x0) * 0.3 >= RULES.Act_d for x0, x1 in pieces)
+    assert all((x1 - x0) * 0.3 >= RULES.Act_d for x0, x1 in pieces)
     assert not any(1.13 < x0 < 1.5 for x0, _ in pieces)
+
+
+def test_small_ntap_piece_at_the_side_is_dropped():
+    cell, _, _ = drawn(2, crossings=[(0.2, 0.33)])
+    pieces, _ = cell.tap_pieces(cell.width, cell.crossings)
+    assert pieces[0][0] > 0.33
 
 
 def test_crossing_rules():
@@ -108,3 +114,27 @@ def test_rail_without_its_pin_fails():
     top.shapes(layout.find_layer(*LAYERS["Metal1.text"])).clear()
     faults = frame_faults(layout, top, 2)
     assert sum("has no pin" in fault for fault in faults) == 3
+
+
+# WIRING BESIDE THE DEVICES
+def test_band_needs_two_rows_and_cuts_the_ntap():
+    with pytest.raises(ValueError, match="only a double-height cell"):
+        CellBuilder("ebp_frame", sites=4).band(1.0, 2.0)
+    cell = CellBuilder("ebp_frame", sites=8, rows=2)
+    cell.band(1.0, 2.0)
+    pieces, contacts = cell.tap_pieces(cell.width, cell.crossings)
+    assert all(x1 <= 1.0 - RULES.Gat_d + 1e-9 or x0 >= 2.0 + RULES.Gat_d - 1e-9 for x0, x1 in pieces)
+    assert not any(1.0 - 0.2 < x < 2.0 + 0.2 for x in contacts)
+
+
+def test_track_contact_away_from_its_column_still_meets_it():
+    cell = CellBuilder("ebp_frame", sites=4)
+    gate = cell.place("inverter", 0.12, wn=0.30, wp=0.30, l=0.13).terminals["A"]
+    x = cell.track_contact(gate, "low", x=gate.x - 0.085)
+    poly = db.Region()
+    for layer, x0, y0, x1, y1 in cell.wiring.shapes + cell.placed[0].shapes:
+        if layer == "GatPoly":
+            poly.insert(db.Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+    contact = [s for s in cell.wiring.shapes if s[0] == "Cont"][0]
+    assert (contact[1] + contact[3]) / 2 == pytest.approx(x)
+    assert poly.merged().count() == 1

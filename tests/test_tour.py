@@ -39,12 +39,17 @@ def test_generator_refuses_a_missing_configuration():
         generate.row_cells(CASES / "missing.toml")
 
 
-def test_generator_refuses_a_sequential_cell(tmp_path):
-    (tmp_path / "cells/ebp_ser2_1").mkdir(parents=True)
-    shutil.copy(ROOT / "cells/ebp_ser2_1/cell.toml", tmp_path / "cells/ebp_ser2_1/cell.toml")
+def test_generator_leaves_out_a_sequential_cell(tmp_path):
+    for cell in ("ebp_ser2_1", "ebp_xor2_1"):
+        (tmp_path / "cells" / cell).mkdir(parents=True)
+        shutil.copy(ROOT / "cells" / cell / "cell.toml", tmp_path / "cells" / cell / "cell.toml")
     (tmp_path / "lef").mkdir()
-    (tmp_path / "lef/ebp_ser2_1.lef").write_text("MACRO ebp_ser2_1\nEND ebp_ser2_1\n")
-    with pytest.raises(generate.TourError, match="ebp_ser2_1 is sequential"):
+    for cell in ("ebp_ser2_1", "ebp_xor2_1"):
+        (tmp_path / "lef" / f"{cell}.lef").write_text(f"MACRO {cell}\nEND {cell}\n")
+    found, left_out = generate.row_definitions(["ebp_ser2_1", "ebp_xor2_1"], ["lef/{cell}.lef"], root=tmp_path)
+    assert [cell for cell, _ in found] == ["ebp_xor2_1"]
+    assert left_out == ["ebp_ser2_1"]
+    with pytest.raises(generate.TourError, match="no combinational row cell"):
         generate.row_definitions(["ebp_ser2_1"], ["lef/{cell}.lef"], root=tmp_path)
 
 
@@ -114,3 +119,11 @@ def test_master_without_width_fails():
 
 def test_missing_def_fails(tmp_path):
     assert placement.main([str(tmp_path / "none.def"), "--report", str(tmp_path / "report.txt")]) == 1
+
+
+def test_sequential_cell_is_named_and_not_judged(tmp_path):
+    report = tmp_path / "report.txt"
+    placement.main([str(CASES / "placed.def"), "--report", str(report)])
+    text = report.read_text()
+    assert "ebp_ser2_1: sequential, not in the block" in text
+    assert "ebp_ser2_1 is not placed" not in text

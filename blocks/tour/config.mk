@@ -12,7 +12,7 @@ export SYNTH_NETLIST_FILES = $(TOUR_HOME)/tour.v
 export SDC_FILE = $(TOUR_HOME)/constraint.sdc
 
 # OUR CELLS
-export ADDITIONAL_LEFS = $(wildcard $(PROJECT_HOME)/lef/ebp_*.lef)
+export ADDITIONAL_LEFS = $(PROJECT_HOME)/lef/ebpcell_sites.lef $(wildcard $(PROJECT_HOME)/lef/ebp_*.lef)
 export ADDITIONAL_GDS = $(wildcard $(PROJECT_HOME)/build/gds/ebp_*.gds)
 export ADDITIONAL_TYP_LIBS = $(PROJECT_HOME)/lib/ebpcell_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(PROJECT_HOME)/lib/ebpcell_slow_1p08V_125C.lib

@@ -45,14 +45,18 @@ def check_lef(cell, lefs, root=ROOT):
 
 
 def row_definitions(cells, lefs, root=ROOT):
-    found = []
+    """The combinational row cells with their definitions, and the sequential cells left out."""
+    found, left_out = [], []
     for cell in cells:
         check_lef(cell, lefs, root)
         definition = load(Path(root) / "cells" / cell / "cell.toml")
         if "ff" in definition:
-            raise TourError(f"{cell} is sequential, and the tour places combinational row cells only")
+            left_out.append(cell)
+            continue
         found.append((cell, definition))
-    return found
+    if not found:
+        raise TourError("the configuration names no combinational row cell")
+    return found, left_out
 
 
 def netlist(definitions):
@@ -102,10 +106,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         cells, lefs = row_cells(arguments.config)
-        definitions = row_definitions(cells, lefs)
+        definitions, left_out = row_definitions(cells, lefs)
     except (TourError, CellDefinitionError) as error:
         print(f"tour: {error}", file=sys.stderr)
         return 1
+    # The tour has no ebp_dh rows yet, so signoff's routed check fails for each cell left out here.
+    for cell in left_out:
+        print(f"tour: {cell} is sequential and is left out of the block", file=sys.stderr)
     Path(arguments.out).write_text(netlist(definitions))
     return 0
 

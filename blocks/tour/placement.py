@@ -6,6 +6,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from ebpcell.celldef import CellDefinitionError, load  # noqa: E402
+
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_PREFIX = "sg13g2_"
 # Fill and decap cells hold no logic, so a row cell beside only those has met no kit cell's layout.
@@ -101,14 +105,18 @@ def main(argv=None):
         config = tomllib.loads(Path(arguments.config).read_text())
         cells = config["library"]["cells"]
         lefs = [ROOT / pattern.replace("{cell}", cell) for cell in cells for pattern in config["library"]["lef"]]
+        # The block holds the combinational row cells only, as blocks/tour/generate.py builds it.
+        sequential = [cell for cell in cells if "ff" in load(ROOT / "cells" / cell / "cell.toml")]
+        cells = [cell for cell in cells if cell not in sequential]
         kit_lef = Path(arguments.kit_lef) if arguments.kit_lef else Path(
             os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF
         texts = [path.read_text() for path in lefs + [kit_lef]]
         components, units = def_components(Path(arguments.def_file).read_text())
         lines, faults = judge(components, units, lef_widths(texts), cells)
-    except (OSError, KeyError, tomllib.TOMLDecodeError, PlacementError) as error:
+    except (OSError, KeyError, tomllib.TOMLDecodeError, PlacementError, CellDefinitionError) as error:
         print(f"placement: {error}", file=sys.stderr)
         return 1
+    lines += [f"{cell}: sequential, not in the block" for cell in sequential]
     Path(arguments.report).write_text("\n".join(lines + [f"fault: {fault}" for fault in faults]) + "\n")
     print("\n".join(lines))
     for fault in faults:

@@ -21,19 +21,19 @@ XMNMT m cn ma VSS sg13_lv_nmos w=0.300u l=0.13u
 XMPMT m cp ma VDD sg13_lv_pmos w=0.300u l=0.13u
 XMNMI mb ma VSS VSS sg13_lv_nmos w=0.580u l=0.13u
 XMPMI mb ma VDD VDD sg13_lv_pmos w=0.640u l=0.13u
-XMNMF ma mb mfn VSS sg13_lv_nmos w=0.300u l=0.13u
-XMNMC mfn cp VSS VSS sg13_lv_nmos w=0.300u l=0.13u
-XMPMC mfp cn VDD VDD sg13_lv_pmos w=0.300u l=0.13u
-XMPMF ma mb mfp VDD sg13_lv_pmos w=0.300u l=0.13u
+XMNMC ma cp mfn VSS sg13_lv_nmos w=0.300u l=0.13u
+XMNMF mfn mb VSS VSS sg13_lv_nmos w=0.300u l=0.13u
+XMPMC ma cn mfp VDD sg13_lv_pmos w=0.300u l=0.13u
+XMPMF mfp mb VDD VDD sg13_lv_pmos w=0.300u l=0.13u
 * SLAVE LATCH, OPEN WHILE CLK IS HIGH
 XMNST mb cp sa VSS sg13_lv_nmos w=0.580u l=0.13u
 XMPST mb cn sa VDD sg13_lv_pmos w=0.640u l=0.13u
 XMNSI sb sa VSS VSS sg13_lv_nmos w=0.500u l=0.13u
 XMPSI sb sa VDD VDD sg13_lv_pmos w=0.800u l=0.13u
-XMNSF sa sb sfn VSS sg13_lv_nmos w=0.300u l=0.13u
-XMNSC sfn cn VSS VSS sg13_lv_nmos w=0.300u l=0.13u
-XMPSC sfp cp VDD VDD sg13_lv_pmos w=0.300u l=0.13u
-XMPSF sa sb sfp VDD sg13_lv_pmos w=0.300u l=0.13u
+XMNSC sa cn sfn VSS sg13_lv_nmos w=0.300u l=0.13u
+XMNSF sfn sb VSS VSS sg13_lv_nmos w=0.300u l=0.13u
+XMPSC sa cp sfp VDD sg13_lv_pmos w=0.300u l=0.13u
+XMPSF sfp sb VDD VDD sg13_lv_pmos w=0.300u l=0.13u
 * OUTPUT
 XMNQ Q sb VSS VSS sg13_lv_nmos w=0.580u l=0.13u
 XMPQ Q sb VDD VDD sg13_lv_pmos w=0.970u l=0.13u

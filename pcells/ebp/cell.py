@@ -5,9 +5,9 @@ import klayout.db as db
 
 from . import LIBRARY_NAME, library, plan
 from .draw import DBU, Plan, nm
-from .frame import (CONT, LAYERS, LEVEL1, LEVEL2, LEVEL3, NWELL_BOTTOM, NWELL_OVERHANG, PSD_BOTTOM,
-                    PSD_OVERHANG, PSD_TAP_HALF, PSD_TOP, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH, TAP_HALF,
-                    TRACK_HIGH, TRACK_LOW)
+from .frame import (CONT, LANE, LAYERS, LEVEL1, LEVEL2, LEVEL3, NWELL_BOTTOM, NWELL_OVERHANG, POLY_MID,
+                    PSD_BOTTOM, PSD_OVERHANG, PSD_TAP_HALF, PSD_TOP, RAIL_HALF, ROW_HEIGHT, SITE_WIDTH,
+                    TAP_HALF, TRACK_HIGH, TRACK_LOW)
 from .rules import RULES as R
 
 LEVELS = {"L1": LEVEL1, "L2": LEVEL2, "L3": LEVEL3}
@@ -109,9 +109,10 @@ class Row:
         y0, y1 = TRACK_LOW if which == "low" else TRACK_HIGH
         self.wiring.metal(min(x0, x1), y0, max(x0, x1), y1)
 
-    def to_rail(self, terminal):
+    def to_rail(self, terminal, endcap="vertical"):
+        """endcap "horizontal" stops the metal level with the contact's inner edge."""
         target = -RAIL_HALF if terminal.row == "n" else ROW_HEIGHT + RAIL_HALF
-        self.diff_riser(terminal, target)
+        self.diff_riser(terminal, target, endcap)
 
     # GATPOLY
     def poly(self, x0, y0, x1, y1):
@@ -151,6 +152,35 @@ class Row:
             self.poly(gate.x0, y - pad, gate.x1, gate.y0)
         self.contact_metal(x, y, endcap)
         return x
+
+    def track_contact(self, gate, which, x=None):
+        """Contact from a gate column to the track along a rail, beyond the gate's narrow device;
+        x is the contact centre, default the column's."""
+        y = TRACK_LOW[0] if which == "low" else TRACK_HIGH[0]
+        x = gate.x if x is None else x
+        pad = R.Cnt_d
+        self.wiring.contact(x, y)
+        self.poly(x - HALF - pad, y - pad, x + HALF + pad, y + CONT + pad)
+        if which == "low":
+            self.poly(gate.x0, y, gate.x1, gate.y0)
+        else:
+            self.poly(gate.x0, gate.y1, gate.x1, y + CONT)
+        self.contact_metal(x, y, "horizontal")
+        return x
+
+    def lane(self, x0, x1):
+        """GatPoly along the VSS rail, under nMOS whose gates stop short of it."""
+        self.poly(min(x0, x1), LANE[0], max(x0, x1), LANE[1])
+
+    def to_lane(self, gate):
+        self.poly(gate.x0, LANE[0], gate.x1, gate.y0)
+
+    def jog(self, lower, upper):
+        """Join the nMOS piece of one crossed column to the pMOS piece of the next at POLY_MID."""
+        top = POLY_MID + R.Gat_a
+        self.poly(lower.x0, lower.y1, lower.x1, top)
+        self.poly(upper.x0, POLY_MID, upper.x1, upper.y0)
+        self.poly(min(lower.x0, upper.x0), POLY_MID, max(lower.x1, upper.x1), top)
 
     # PINS
     def pin(self, name, x0, y0, x1, y1):
@@ -211,6 +241,13 @@ class CellBuilder(Row):
         self.shared.box("GatPoly", x0, low, x1, self.height - high)
         self.crossings.append((min(x0, x1), max(x0, x1)))
 
+    def band(self, x0, x1, y=ROW_HEIGHT - R.Gat_a / 2):
+        """GatPoly along the VDD rail of a double-height cell from y up, cutting the ntap."""
+        if self.upper is None:
+            raise ValueError(f"{self.name}: only a double-height cell has GatPoly under its VDD rail")
+        self.shared.box("GatPoly", x0, y, x1, y + R.Gat_a)
+        self.crossings.append((min(x0, x1), max(x0, x1)))
+
     def tap_pieces(self, width, cuts):
         """Activ of the VDD tap as x ranges, cut at each crossing and rid of pieces too small to
         keep Act.d, with the x of each tap contact."""
@@ -223,7 +260,8 @@ class CellBuilder(Row):
         if start < width:
             pieces.append((start, width))
         area = 2 * TAP_HALF
-        kept = [(x0, x1) for x0, x1 in pieces if (x1 - x0) * area >= R.Act_d - 1e-9 or x0 <= 0 or x1 >= width]
+        # A piece at the cell's side is dropped too when it is small: the cell must pass on its own.
+        kept = [(x0, x1) for x0, x1 in pieces if (x1 - x0) * area >= R.Act_d - 1e-9 and x1 - x0 >= R.Act_a - 1e-9]
         reach = R.Cnt_c + HALF
         clear = max(R.Cnt_f, R.Cnt_c + R.Gat_d) + HALF
         contacts = []

@@ -100,19 +100,19 @@ def gate(name, length, width):
     return ("g", name, length, width)
 
 
-def strip(plan, row, x, segments, edge):
-    """Draw diffusion and gates from x, each gate with its own device width.
+def least_spans(row, segments, edge):
+    """The least span of each diffusion of a strip, in order."""
+    return [least for _, least, _, _ in diffusion_spans(row, segments, edge, fixed=False)]
 
-    edge is the y of the row's fixed edge: the nMOS top or the pMOS bottom, so that every
-    device of a row meets the channel at the same place."""
+
+def diffusion_spans(row, segments, edge, fixed=True):
     if not segments or segments[0][0] != "d" or segments[-1][0] != "d":
         raise ValueError("a strip starts and ends with diffusion")
-    sign = -1 if row == "n" else 1
 
     # DIFFUSION SPANS
     # A contact beside a gate narrower than the contact's Activ keeps Gat.d plus Cnt.c from
     # that gate instead of Cnt.f, since its own wider Activ must stop Gat.d short of the gate.
-    spans, gaps, needs = [], [], []
+    spans = []
     for index, segment in enumerate(segments):
         if segment[0] != "d":
             continue
@@ -136,11 +136,22 @@ def strip(plan, row, x, segments, edge):
                     gap[side] = R.Cnt_c
             least = gap["left"] + CONT + gap["right"]
             rule = "Cnt_f"
-        span = least if span is None else span
+        span = least if span is None or not fixed else span
         R.require(span, rule, f"diffusion {name} span", least=least)
-        spans.append(span)
-        gaps.append((gap, least))
-        needs.append(need)
+        spans.append((span, least, gap, need))
+    return spans
+
+
+def strip(plan, row, x, segments, edge):
+    """Draw diffusion and gates from x, each gate with its own device width.
+
+    edge is the y of the row's fixed edge: the nMOS top or the pMOS bottom, so that every
+    device of a row meets the channel at the same place."""
+    sign = -1 if row == "n" else 1
+    found = diffusion_spans(row, segments, edge)
+    spans = [span for span, _, _, _ in found]
+    gaps = [(gap, least) for _, least, gap, _ in found]
+    needs = [need for _, _, _, need in found]
 
     cursor = x
     gates = []

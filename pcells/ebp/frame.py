@@ -38,6 +38,9 @@ CONT = R.Cnt_a
 TRACK_LOW = (RAIL_HALF + R.M1_e, RAIL_HALF + R.M1_e + R.M1_a)
 TRACK_HIGH = (ROW_HEIGHT - RAIL_HALF - R.M1_e - R.M1_a, ROW_HEIGHT - RAIL_HALF - R.M1_e)
 
+# GatPoly lane along the VSS rail, clear of the ptap, under nMOS whose gates stop above it
+LANE = (TAP_HALF + R.Gat_d, TAP_HALF + R.Gat_d + R.Gat_a)
+
 N_BOTTOM = PSD_TAP_HALF + R.pSD_j
 N_OUTER = N_BOTTOM + R.Cnt_c
 N_INNER = TRACK_LOW[1] + R.M1_b + R.M1_c1

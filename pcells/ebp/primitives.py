@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .draw import Plan, Terminal, diffusion, gate, strip
+from .draw import Plan, Terminal, diffusion, diffusion_spans, gate, least_spans, strip
 from .frame import N_INNER, N_OUTER, N_ROOM, N_TOP, P_BOTTOM, P_INNER, P_OUTER, P_ROOM
 from .rules import RULES as R
 from .rules import RuleError
@@ -158,6 +158,82 @@ def inverter(wn, wp, l, keeper_w=0.0, keeper_l=0.0, keeper_rail="VDD", stack_w=0
     return plan
 
 
+# CHAIN OF DEVICES
+def chain_segments(row, text, l):
+    """Segments of one row from text: a diffusion is a net name, or ~ for a stack's middle without a
+    contact (~0.35 for one 0.35 um long), and a gate is NAME:WIDTH in um."""
+    tokens = text.split()
+    if len(tokens) < 3 or len(tokens) % 2 == 0:
+        raise ValueError(f"{row} row {text!r} is not diffusion, gate, diffusion, ... diffusion")
+    segments, names = [], set()
+    for index, token in enumerate(tokens):
+        if index % 2 == 0:
+            if ":" in token:
+                raise ValueError(f"{row} row: {token!r} stands where a diffusion belongs")
+            if token.startswith("~"):
+                span = None
+                if token != "~":
+                    try:
+                        span = float(token[1:])
+                    except ValueError:
+                        raise ValueError(f"{row} row: {token!r} is not ~ or ~ with a span in um") from None
+                segments.append(diffusion("~", None, span))
+                continue
+            if token in names:
+                raise ValueError(f"{row} row: diffusion {token} appears twice")
+            names.add(token)
+            segments.append(diffusion(f"{token}.{row}", CONTACT_Y[(row, "inner")]))
+            continue
+        name, _, width = token.partition(":")
+        try:
+            width = float(width)
+        except ValueError:
+            raise ValueError(f"{row} row: gate {token!r} has no width in um") from None
+        if not name:
+            raise ValueError(f"{row} row: gate {token!r} has no name")
+        check_width(row, width, f"gate {name} width", contacted=False)
+        segments.append(gate(f"{name}@{row}", l, width))
+    return segments
+
+
+def chain(n, p, l):
+    """nMOS and pMOS strips whose gates stand in columns. A gate with the same name in both rows
+    is one poly column; the two pieces of a column with different names stay apart."""
+    check_length(l, "l")
+    rows = {"n": chain_segments("n", n, l), "p": chain_segments("p", p, l)}
+    if [segment[0] for segment in rows["n"]] != [segment[0] for segment in rows["p"]]:
+        raise ValueError("the n and p rows have different numbers of devices")
+
+    # Each diffusion takes the larger span of its two rows, so that the gates line up. A span that
+    # the text gives must meet its own row's rules first.
+    for row, segments in rows.items():
+        diffusion_spans(row, segments, edge(row))
+    least = [least_spans(row, rows[row], edge(row)) for row in rows]
+    given = [[s[3] or 0.0 for s in rows[row] if s[0] == "d"] for row in rows]
+    spans = [max(values) for values in zip(*least, *given)]
+    plan = Plan()
+    for row, segments in rows.items():
+        widths = iter(spans)
+        placed = [diffusion(s[1], s[2], next(widths)) if s[0] == "d" else s for s in segments]
+        strip(plan, row, 0.0, placed, edge(row))
+    plan.terminals.pop("~.n", None)
+    plan.terminals.pop("~.p", None)
+
+    # GATE COLUMNS
+    for low, high in zip(rows["n"], rows["p"]):
+        if low[0] != "g":
+            continue
+        n_name, p_name = low[1][:-2], high[1][:-2]
+        if n_name == p_name:
+            bridge(plan, n_name, low[1], high[1])
+            continue
+        for old, new in ((low[1], n_name), (high[1], p_name)):
+            if new in plan.terminals:
+                raise ValueError(f"gate {new} stands in two columns")
+            plan.terminals[new] = plan.terminals.pop(old)
+    return plan
+
+
 # PCELL DECLARATIONS
 class PlannedCell(db.PCellDeclarationHelper):
     planner = None
@@ -217,5 +293,16 @@ class Inverter(PlannedCell):
         self.param("stack_tail", self.TypeDouble, "Stack middle node span (um), 0 for the least", default=0.0)
 
 
-PLANNERS = {"tg_pair": tg_pair, "pt_xor": pt_xor, "inverter": inverter}
-DECLARATIONS = {"tg_pair": TgPair, "pt_xor": PtXor, "inverter": Inverter}
+class Chain(PlannedCell):
+    planner = staticmethod(chain)
+    names = ("n", "p", "l")
+
+    def __init__(self):
+        super().__init__()
+        self.param("n", self.TypeString, "nMOS row", default="VSS A:0.30 Y")
+        self.param("p", self.TypeString, "pMOS row", default="VDD A:0.30 Y")
+        self.param("l", self.TypeDouble, "Gate length (um)", default=0.13)
+
+
+PLANNERS = {"tg_pair": tg_pair, "pt_xor": pt_xor, "inverter": inverter, "chain": chain}
+DECLARATIONS = {"tg_pair": TgPair, "pt_xor": PtXor, "inverter": Inverter, "chain": Chain}

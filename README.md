@@ -19,10 +19,11 @@ After a change to a cell, `make update` copies the rebuilt LEF, Liberty and Veri
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | ebp_xor2_1 | X = A ^ B | 9 | 3.84 | sg13g2_xor2_1 | 10 | 3.84 | neither |
 | ebp_mux2_1 | X = S ? A1 : A0 | 10 | 4.32 | sg13g2_mux2_1 | 12 | 4.80 | the kit's |
+| ebp_ser2_1 | Q <= S ? D1 : D0 on CLK rise | 32 | 6.72 on ebp_dh (50.80 um2) | sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 44 | 17.76 on CoreSite (67.13 um2) | the kit pair |
 
 ebp_xor2_1 is the pass-transistor XNOR of the hybrid full-adder paper's Module 1 with a restoring inverter and a keeper, plus a two-device nMOS stack from X to VSS that pulls X low when A = B = 1. cells/ebp_xor2_1/sizing holds the sweep that chose its sizes and a report of the runs.
 
-ebp_ser2_1 (Q <= S ? D1 : D0 on CLK rise, no reset) has its 32-transistor schematic, its definition and its sizing in cells/ebp_ser2_1/, with the sweep and its report in cells/ebp_ser2_1/sizing. Its layout is not drawn yet, so it is in neither CELLS of the Makefile nor [library] cells of signoff/ebpcell.toml. The note Floorplan of ebp_ser2_1 in the same folder records how the slice can be routed on the double-height frame.
+ebp_ser2_1 (Q <= S ? D1 : D0 on CLK rise, no reset) is the first double-height slice: the inverters on S, D0 and D1, the select gates, the CLK inverters, a TG master-slave flip-flop with clocked feedback and the output inverter. Its schematic, definition, layout and sizing are in cells/ebp_ser2_1/, and the note Floorplan of ebp_ser2_1 there describes how the rows are used. It is not characterised yet, so it has no Liberty, its Verilog model has no delays, and the tour leaves it out.
 
 Open items stand in signoff/pending.
 
@@ -38,7 +39,7 @@ Each cells/<cell>/cell.toml names the cell's pins, its Liberty functions and the
 | [outputs] | each output's function of the inputs, or of IQ in a sequential cell |
 | [ff] | next_state and clocked_on, and clear where the cell has an asynchronous clear, as in the kit's flip-flops |
 
-A sequential cell has an [ff] table, and its outputs read the stored state IQ. clocked_on and clear are one input each, written `CLK` or `!RESET_B`, and next_state is a function of the inputs. ebp_ser2_1 has `kit_cell = ["sg13g2_mux2_1", "sg13g2_dfrbpq_1"]`, the pair that it replaces. char.compare takes only cells with one kit cell, and both the characteriser and blocks/tour/generate.py refuse a sequential cell for now.
+A sequential cell has an [ff] table, and its outputs read the stored state IQ. clocked_on and clear are one input each, written `CLK` or `!RESET_B`, and next_state is a function of the inputs. ebp_ser2_1 has `kit_cell = ["sg13g2_mux2_1", "sg13g2_dfrbpq_1"]`, the pair that it replaces. char.compare takes only cells with one kit cell. The characteriser refuses a sequential cell for now, and blocks/tour/generate.py leaves it out of the block and says so.
 
 ## Abstracts and sites
 
@@ -151,3 +152,6 @@ The library "EBP" then offers these primitives. Each refuses a parameter outside
 | tg_pair | wn, wp, l, fingers, a_side, b_side | nMOS and pMOS sharing both diffusion nets, gates apart |
 | pt_xor | wn, wp, l, sense, out_side | two pass devices and a two-device series stack to one rail |
 | inverter | wn, wp, l, keeper_w, keeper_l, keeper_rail, stack_w, stack_tail | restoring inverter, with an optional keeper on its input and an optional two-device nMOS stack that shares its output diffusion |
+| chain | n, p, l | one nMOS and one pMOS diffusion strip with their gates in columns, written as text |
+
+A chain row is diffusions and gates in turn, from left to right: a diffusion is its net's name, or `~` for a stack middle without a contact (`~0.35` for one 0.35 um long), and a gate is NAME:WIDTH in um. A gate with the same name in both rows is one GatPoly column. Gates with different names stay two pieces, as the crossed clock columns of a latch are. Each diffusion takes the larger span of its two rows, so that the columns line up. The latches and clock inverters of ebp_ser2_1 are chains, for example `m T.n:0.30 ma F.n:0.30 ~ B:0.30 VSS A:0.58 mb` over `m T.p:0.30 ma F.p:0.30 ~ B:0.30 VDD A:0.64 mb`.

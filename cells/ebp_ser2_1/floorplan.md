@@ -2,48 +2,62 @@
 
 ## Design
 
-ebp_ser2_1 is drawn on the double-height frame of pcells/ebp: VSS rails at y = 0 and 7.56 um, VDD at 3.78 um, one NWell from 1.75 to 5.81 um, and the upper row flipped about the VDD rail so that the pMOS of both rows face each other. The upper row is drawn through `CellBuilder.upper` in its own frame. `CellBuilder.cross` draws GatPoly under the VDD rail and cuts the ntap there by Gat.d.
+ebp_ser2_1 is drawn by cells/ebp_ser2_1/layout.py on the double-height frame of pcells/ebp: VSS rails at y = 0 and 7.56 um, VDD at 3.78 um, one NWell from 1.75 to 5.81 um, and the upper row flipped about the VDD rail so that the pMOS of both rows face each other. The cell is 6.72 um wide (14 sites of ebp_dh) and 50.80 um2, against 67.13 um2 for sg13g2_mux2_1 and sg13g2_dfrbpq_1 side by side. Metal1 stays inside the cell, and Metal2 stays free for the router.
 
-A two-row test cell, one inverter in each row with their gates joined by one such crossing, passed signoff's drc, lvs, lef and abutment checks (abutment in rows of 7.56 um). It is not committed. The cell itself is not drawn yet.
+The latches are stacked. The master is in the lower row and the slave in the upper row, with the slave's feedback clock column over the master's gate column and the slave's gate column over the master's feedback clock column. Each of these pairs carries one clock net through both pMOS rows, so both clocks cross the VDD rail as straight GatPoly columns.
 
-The circuit is the 32-transistor schematic in this folder: inverters on S, D0 and D1, two transmission gates to node m, two clock inverters (cn, cp), a TG master latch open while CLK is low, a TG slave latch open while CLK is high, and the output inverter.
+| row | from left to right | transistors |
+| --- | --- | --- |
+| lower | S inverter, both select gates (as in ebp_mux2_1), landing of d1n, m riser, cp column, master latch, mb column | 14 |
+| upper | D0 and D1 inverters sharing VSS, output inverter, slave latch mirrored, mb and cp joins, second clock inverter and CLK inverter sharing VSS | 18 |
 
-## Routing resources
+## Latches
 
-Each row has three Metal1 levels in the channel between its nMOS and pMOS (L1, L2, L3) and one Metal1 track along each rail. Metal2 stays free for the router.
+Each latch is one chain of the `chain` PCell: its gate, the clocked device of its feedback, the feedback's data device and its inverter. The clocked device stands next to the latch node, so the gate and the clocked device are two crossed columns side by side. One diagonal of the pair is joined by GatPoly at POLY_MID under the node's riser. The other diagonal's pieces leave the row on opposite sides.
 
-- A riser that joins an nMOS contact to the pMOS contact above it blocks all three levels at its x.
-- A gate contact sits 0.255 um from the neighbouring diffusion contacts, so it must move 0.085 to 0.115 um sideways, away from any riser beside it.
-- Every VSS contact blocks the track along the VSS rail, and every VDD contact the track along the VDD rail.
-- GatPoly can run horizontally under the VDD rail where the ntap is cut. One lane fits between pMOS of 0.97 um, two between pMOS of at most 0.75 um. A full-height column blocks every lane.
-- GatPoly can also run along a VSS rail, under nMOS of at most 0.35 um, as sg13g2_dfrbpq_1 does.
+| net | master, lower row | slave, upper row |
+| --- | --- | --- |
+| cn | jog from T's nMOS to F's pMOS, and F's pMOS column up into the slave's T pMOS | T's pMOS on the upper row's track along the VDD rail, F's nMOS on its track along the top VSS rail |
+| cp | T's pMOS column up into the slave's F pMOS, F's nMOS on the lower track to the cp column | jog from F's pMOS to T's nMOS, and T's nMOS on the GatPoly lane along the top VSS rail |
 
-## What the study found
+Both upper tracks end at contacts on the gate of the second clock inverter, which the CLK inverter's output drives at L3. The lane along the top VSS rail turns up beside the slave's mb end and meets the second clock inverter's output at L1.
 
-We searched device orders for each row (diffusion shared wherever a net allows, gate columns the same net in nMOS and pMOS) and worked out the routing of each candidate against the resources above.
+- The slave's stack middle is 0.35 um long instead of 0.18 um. F's contact to the track beyond its nMOS then clears B's column and the wider Activ of the slave's 0.58 um gate nMOS.
+- Inside each latch, the node goes to its inverter at L3 and the output comes back to the feedback's data gate at L1.
 
-| block | transistors | width um | order |
-| --- | --- | --- | --- |
-| latch, columns bridged | 8 | 2.85 | C, B, CB, A, with one diffusion break |
-| latch, clock columns crossed | 8 | 2.14 | crossed clock pair, B, A, no break, 0.17 um more for a contact on the inner clock piece |
-| input stage with S inverter | 10 | 3.36 | S, D0, sn (nMOS only), S, sn (pMOS only), D1 |
-| input stage without S inverter | 8 | 2.85 | sn, S, D0 after a break, D1 |
+## Crossings of the VDD rail
 
-- With the master in the lower row and the slave in the upper row, both clock nets can each be one GatPoly column from the lower VSS rail to the upper one, through both latches. No contact is then needed on a clock inside a latch.
-- The two columns leave cn reachable from one side and cp from the other, because every channel level is taken across a latch and lanes under the VDD rail cannot cross a column. The second clock inverter joins cn to cp, so it cannot be placed. Either the VSS-rail lane carries one clock past the latches, or the latches are not stacked.
-- In every order that we routed, at least one clock, the master's input m or the slave's input mb needs a rail crossing or a lane, and each costs 0.27 to 0.6 um of a row.
+The ntap under the VDD rail is cut wherever GatPoly runs under it.
 
-## Arrangement to draw
+| net | how it crosses |
+| --- | --- |
+| d0n | contact above the lower A0 end, GatPoly lane at y = 3.33 um left to the D0 output, contact above it |
+| d1n | contact beside the lower A1 end in the channel, GatPoly lane at y = 3.64 um left to the D1 output, contact above it |
+| cp | column from the lower track contact, lane along the middle of the rail to the master's T column |
+| cp, cn | the two stacked clock columns |
+| mb | contact beside the master's mb end, lane along the middle of the rail, column up beside the slave's mb end |
 
-- Lower row: the input stage, then the master latch (C, B, CB, A) with its input m at the left.
-- Upper row: the output inverter, then the slave latch mirrored, so that its output sb faces the output inverter and its input mb sits above the master. cn and cp are full-height columns at the master's C and CB, which are the slave's CB and C.
-- cn runs right on a GatPoly lane along the upper VSS rail, under nMOS of at most 0.35 um, to the clock inverters at the right of the upper row. cp leaves its column on the lane under the VDD rail and rises into the upper row's channel beside the second clock inverter's output.
-- mb crosses the VDD rail right of the master and left of the clock inverters, with a contact on each row's track along the VDD rail.
-- The orders above put 6.2 um (13 sites) in the lower row before any crossing, and this arrangement comes to about 16 sites on paper. The 12-site goal needs part of the input stage in the upper row, at the cost of a rail crossing for each net that it shares with the lower row.
+The D inverters sit left of the select gates, above the S inverter, so that the output inverter fits between them and the slave. Two lanes one above the other carry d0n and d1n there.
+
+## Pins
+
+| pin | shape |
+| --- | --- |
+| S | riser from L1 to L3 between the select gates, as in ebp_mux2_1 |
+| D0, D1 | bars at L1 and L3 across the D inverters' shared rail diffusion |
+| CLK | stub from L1 to L2 on the CLK inverter's gate |
+| Q | the output inverter's riser |
+
+## Width
+
+The cell takes 14 sites against the goal of 12 (5.76 um). The width is set by the upper row.
+
+- Before the master's T column, the upper row holds the D inverters (1.32 um), the output inverter (0.81 um), two diffusion breaks and the slave's half up to its F column, 4.06 um in all. The lower row needs 3.87 um there.
+- After the master's F column, the slave's end, the mb and cp joins and the two clock inverters need 2.10 um.
+- The output inverter must stand beside the slave's sb end, which the mirrored slave puts on its left. We found no place for it in the lower row, whose left part holds the select gates and the crossings.
+- Moving cp off the lower track onto the lane along the lower VSS rail would free 0.34 um in the lower row, and a slave stack middle of 0.18 um 0.17 um in the upper row. Neither brings the cell to 13 sites while the output inverter stays in the upper row.
 
 ## Open points
 
-- The layout, LEF, Verilog, logic check and planted fault of ebp_ser2_1 wait for the cell, and each stands in signoff/pending.
-- The width goal of 5.76 um stays pending until the layout measures it.
-- The sizing chose 0.50 and 0.58 um for the slave's inverter and gate nMOS, wider than the 0.35 um that a lane along the upper VSS rail allows under them. The layout either narrows them and sizes again, or carries cn another way.
-- CLK to Q with Q falling meets its bound on the schematic by 1.6 ps, so the extracted cell may miss it (Sizing of ebp_ser2_1, Figures at the chosen widths).
+- CLK to Q, setup and hold of the drawn cell wait for the sequential characteriser, and the routed tour for ebp_dh rows.
+- The D0, D1, S, CLK and Q pins have not yet been reached by the router in a block.

@@ -59,16 +59,22 @@ Setup is the smallest data-to-clock time, 50 % to 50 %, at which Q is right and 
 - Ten halvings bring every bracket under 1 ps, so a search takes 12 runs, and the requirement reported is the passing end.
 - S is searched with D0 and D1 at different levels, for both levels stored. D0 is searched with S = 0 and D1 at each level, and D1 with S = 1 and D0 at each level. Each pin and edge keeps the largest requirement over its side states.
 
+## Feedback stack order
+
+The sweep ran with the data device of each clocked feedback inverter next to the latch node. The layout puts the clocked device there instead, so that the latch's gate and clocked device stand in two crossed columns side by side (Floorplan of ebp_ser2_1, Latches). The schematic follows the layout, and the widths stay as the sweep chose them.
+
 ## Figures at the chosen widths
 
-These come from the check at the end of the sweep command, in one run beside sg13g2_dfrbpq_1 and sg13g2_mux2_1.
+`build/venv/bin/python cells/ebp_ser2_1/sizing/sizing.py check` ran the schematic with the clocked devices next to the nodes, beside sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same benches. It took 25 runs and 2.3 CPU-minutes.
 
 | figure | ebp_ser2_1 | sg13g2_dfrbpq_1 | target | met |
 | --- | --- | --- | --- | --- |
-| CLK to Q, Q rising | 262.9 ps | 245.0 ps | at most 269.5 ps | yes |
-| CLK to Q, Q falling | 250.8 ps | 229.4 ps | at most 252.4 ps | yes |
+| CLK to Q, Q rising | 251.2 ps | 245.0 ps | at most 269.5 ps | yes |
+| CLK to Q, Q falling | 243.9 ps | 229.4 ps | at most 252.4 ps | yes |
 | CLK capacitance, CLK rising | 1.7 fF | 3.7 fF | at most 3.7 fF | yes |
 | CLK capacitance, CLK falling | 1.7 fF | 3.7 fF | at most 3.7 fF | yes |
+
+The sweep's own check, with the data devices next to the nodes, gave 262.9 and 250.8 ps. With the clocked device next to the node, an open latch's node no longer sees the stack's middle diffusion through the data device.
 
 CLK capacitance is the charge from CLK's source in a window from the start of the ramp to 0.5 ns after its middle, over VDD, for both cells. It includes what the clock inverter's gate takes back through its drain, which is why the kit cell comes out above its Liberty figure (2.97 and 2.54 fF).
 
@@ -76,12 +82,12 @@ Setup and hold per pin and edge, with the side state that gave the largest requi
 
 | pin and edge | setup ps | side state | hold ps | side state |
 | --- | --- | --- | --- | --- |
-| D0 rising | 149.2 | D1 = 0 or 1 | -91.4 | D1 = 0 or 1 |
-| D0 falling | 205.5 | D1 = 0 or 1 | -92.2 | D1 = 0 or 1 |
-| D1 rising | 146.9 | D0 = 0 or 1 | -89.1 | D0 = 0 or 1 |
-| D1 falling | 207.8 | D0 = 0 or 1 | -94.5 | D0 = 0 or 1 |
-| S rising | 191.4 | D0 = 1, D1 = 0 | -74.2 | D0 = 0, D1 = 1 |
-| S falling | 190.6 | D0 = 0, D1 = 1 | -76.6 | D0 = 0, D1 = 1 |
+| D0 rising | 135.9 | D1 = 0 or 1 | -90.6 | D1 = 0 or 1 |
+| D0 falling | 186.7 | D1 = 0 or 1 | -84.4 | D1 = 0 or 1 |
+| D1 rising | 132.8 | D0 = 0 or 1 | -87.5 | D0 = 0 or 1 |
+| D1 falling | 189.1 | D0 = 0 or 1 | -86.7 | D0 = 0 or 1 |
+| S rising | 172.7 | D0 = 1, D1 = 0 | -70.3 | D0 = 1, D1 = 0 |
+| S falling | 170.3 | D0 = 0, D1 = 1 | -68.0 | D0 = 0, D1 = 1 |
 
 sg13g2_dfrbpq_1 needs 119.5 ps of setup for D rising and 114.1 ps for D falling, and holds of -65.6 and -32.8 ps.
 
@@ -89,42 +95,42 @@ The kit pair's path is sg13g2_mux2_1's delay for the same pin, edge and side sta
 
 | pin and edge | ours ps | kit pair ps | met |
 | --- | --- | --- | --- |
-| D0 rising | 412.1 | 538.8 | yes |
-| D0 falling | 456.3 | 538.3 | yes |
-| D1 rising | 409.8 | 538.6 | yes |
-| D1 falling | 458.6 | 538.3 | yes |
-| S rising | 442.2 | 575.7 | yes |
-| S falling | 441.5 | 575.0 | yes |
+| D0 rising | 387.1 | 538.8 | yes |
+| D0 falling | 430.6 | 538.3 | yes |
+| D1 rising | 384.0 | 538.6 | yes |
+| D1 falling | 433.0 | 538.3 | yes |
+| S rising | 416.6 | 575.7 | yes |
+| S falling | 414.2 | 575.0 | yes |
 
 Each hold is held to sg13g2_dfrbpq_1's hold for the edge that the kit pair's D would see, plus 0.02 ns. For S, whose side states make D rise in one and fall in the other, that is the larger of the two.
 
 | pin and edge | ours ps | bound ps | met |
 | --- | --- | --- | --- |
-| D0 rising | -91.4 | -45.6 | yes |
-| D0 falling | -92.2 | -12.8 | yes |
-| D1 rising | -89.1 | -45.6 | yes |
-| D1 falling | -94.5 | -12.8 | yes |
-| S rising | -74.2 | -12.8 | yes |
-| S falling | -76.6 | -12.8 | yes |
+| D0 rising | -90.6 | -45.6 | yes |
+| D0 falling | -84.4 | -12.8 | yes |
+| D1 rising | -87.5 | -45.6 | yes |
+| D1 falling | -86.7 | -12.8 | yes |
+| S rising | -70.3 | -12.8 | yes |
+| S falling | -68.0 | -12.8 | yes |
 
 Every target is met on the schematic.
 
 ## Two output fingers
 
-The output inverter meets CLK to Q with one finger, but only by 1.6 ps (0.6 %) on Q falling. `sizing.py check --fingers 2` repeats XMNQ and XMPQ as XMNQ2 and XMPQ2 at the same widths, with every other width as chosen.
+`sizing.py check --fingers 2` repeats XMNQ and XMPQ as XMNQ2 and XMPQ2 at the same widths, with every other width as chosen.
 
 | figure | one finger | two fingers | bound |
 | --- | --- | --- | --- |
-| CLK to Q, Q rising | 262.9 ps | 243.1 ps | 269.5 ps |
-| CLK to Q, Q falling | 250.8 ps | 235.9 ps | 252.4 ps |
-| D1 falling setup + CLK to Q | 458.6 ps | 445.3 ps | 538.3 ps |
+| CLK to Q, Q rising | 251.2 ps | 230.7 ps | 269.5 ps |
+| CLK to Q, Q falling | 243.9 ps | 228.8 ps | 252.4 ps |
+| D1 falling setup + CLK to Q | 433.0 ps | 418.6 ps | 538.3 ps |
 | gate width | 13.03 um | 14.58 um | |
 
-The second finger costs 1.55 um of gate width, a second output finger in the layout in place of the one-finger devices it draws now, and the switching energy of the larger load on sb. CLK capacitance does not change. We kept one finger, since it meets every target.
+The second finger costs 1.55 um of gate width, a second output finger in the layout, and the switching energy of the larger load on sb. CLK capacitance does not change. We kept one finger, since it meets every target.
 
 ## Limits of these figures
 
-- The margins on CLK to Q are 6.6 ps (2.4 %) rising and 1.6 ps (0.6 %) falling, on the schematic. Wiring in the extracted cell will add load to sb, sa and cn, so the extracted cell will likely miss the 1.1 bound on Q falling with one finger.
+- The margins on CLK to Q are 18.3 ps (6.8 %) rising and 8.5 ps (3.4 %) falling, on the schematic. Wiring in the extracted cell (13.1 fF in signoff's pex) adds load to sb, sa and cn, and the extracted cell has not been simulated here.
 - The clock stage's runner-up differs only in a CLK inverter nMOS of 0.58 um. It costs 0.08 um of gate width and brought CLK to Q to 1.055 and 1.074 times the kit's in the stage's runs, against 1.073 and 1.093 for the pick. It is the cheapest margin we found for the extracted cell.
 - The kit pair's multiplexer drives 0.0234 pF, the point of the targets. Driving only an sg13g2_dfrbpq_1 D pin instead, in a copy of ser_clock.sp, its delays fell by 66 to 74 ps, which leaves our D0 and D1 falling paths 16 and 14 ps under the pair's rather than 82 and 80 ps.
 - The 10 % limit in the setup and hold search uses one settled CLK to Q per edge of Q, from ser_clock.sp with S = 0 and D0 moving, not each case's own. The bracket check runs every case at its settled end, where each one passed.
