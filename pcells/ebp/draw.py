@@ -100,12 +100,9 @@ def gate(name, length, width):
     return ("g", name, length, width)
 
 
-def least_spans(row, segments, edge):
-    """The least span of each diffusion of a strip, in order."""
-    return [least for _, least, _, _ in diffusion_spans(row, segments, edge, fixed=False)]
-
-
-def diffusion_spans(row, segments, edge, fixed=True):
+def diffusion_spans(row, segments, edge):
+    """(span, least span, contact gaps, Activ height the contact needs) of each diffusion of a
+    strip, in order; a diffusion's span is the one it gives, or else its least."""
     if not segments or segments[0][0] != "d" or segments[-1][0] != "d":
         raise ValueError("a strip starts and ends with diffusion")
 
@@ -136,7 +133,7 @@ def diffusion_spans(row, segments, edge, fixed=True):
                     gap[side] = R.Cnt_c
             least = gap["left"] + CONT + gap["right"]
             rule = "Cnt_f"
-        span = least if span is None or not fixed else span
+        span = least if span is None else span
         R.require(span, rule, f"diffusion {name} span", least=least)
         spans.append((span, least, gap, need))
     return spans

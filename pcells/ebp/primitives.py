@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .draw import Plan, Terminal, diffusion, diffusion_spans, gate, least_spans, strip
+from .draw import Plan, Terminal, diffusion, diffusion_spans, gate, strip
 from .frame import N_INNER, N_OUTER, N_ROOM, N_TOP, P_BOTTOM, P_INNER, P_OUTER, P_ROOM
 from .rules import RULES as R
 from .rules import RuleError
@@ -204,13 +204,9 @@ def chain(n, p, l):
     if [segment[0] for segment in rows["n"]] != [segment[0] for segment in rows["p"]]:
         raise ValueError("the n and p rows have different numbers of devices")
 
-    # Each diffusion takes the larger span of its two rows, so that the gates line up. A span that
-    # the text gives must meet its own row's rules first.
-    for row, segments in rows.items():
-        diffusion_spans(row, segments, edge(row))
-    least = [least_spans(row, rows[row], edge(row)) for row in rows]
-    given = [[s[3] or 0.0 for s in rows[row] if s[0] == "d"] for row in rows]
-    spans = [max(values) for values in zip(*least, *given)]
+    # Each diffusion takes the larger span of its two rows, so that the gates line up.
+    found = [[span for span, *_ in diffusion_spans(row, rows[row], edge(row))] for row in rows]
+    spans = [max(pair) for pair in zip(*found)]
     plan = Plan()
     for row, segments in rows.items():
         widths = iter(spans)
