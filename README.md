@@ -114,7 +114,7 @@ Every side state is simulated at every grid point. States of one sense whose del
 
 The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc. Only the cells in CHARACTERISED of the Makefile are characterised and get `--liberty`, and ebpcell/vlog.py fails when the Liberty lacks the cell. A sequential cell's model holds `reg IQ`, updated from next_state on the clock edge and cleared at once by clear, with `assign Q = IQ`. It has no specify block yet, and vlog refuses a Liberty for it.
 
-doc/comparison.rst sets both cells beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, simulated by the same decks in one run.
+doc/comparison.rst sets ebp_xor2_1 and ebp_mux2_1 beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, and ebp_ser2_1 beside sg13g2_mux2_1 + sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1, each comparison simulated by the same decks in one run. `make compare` extracts the cells it needs and runs both, char.compare and char.compare_slice. The second runs the sizing benches of ebp_ser2_1 and benches/ser_energy.sp and ser_leakage.sp on the extracted netlists, and fails when signoff/pending disagrees with the targets that the slice misses.
 
 ## Routed tour
 
