@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here each finding of the design review of the first plan, of its second review, of the review of the nine-transistor XOR and of the review of the double-height slices, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+We keep here each finding of the design review of the first plan, of its second review, of the review of the nine-transistor XOR, of the review of the double-height slices and of the review of Metal2 jumpers across the VDD rail, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +106,18 @@ We keep here each finding of the design review of the first plan, of its second 
      - medium
      - every slice pin drives gates only, with inverters on D0, D1 and S of ebp_ser2_1 and two inverters on B of ebp_xdfrbpq_1
      - signoff's lvs of ebp_ser2_1 against its schematic, which has inverters on S, D0 and D1, and arcs on every pin once its Liberty is made (signoff/pending ebpcell:arcs:ebp_ser2_1/*)
+   * - U1
+     - a Metal2 jumper across the VDD rail of a double-height cell is shorted to VDD wherever a TopMetal1 strap crosses that rail. The platform's via stack there has a Metal2 pad over the strap's width and 0.145 um either side of the rail, and a stand-in placed at x = 66.72 um in the tour's core put its jumper at 69.50 to 69.70 um, inside the pad at 68.72 to 70.56 um. Placement, pdngen, detailed routing and check_drc reported nothing, because both shapes are fixed
+     - high
+     - the jumpers were withdrawn. No cell draws Metal2 across a rail, and rail crossings stay on gate poly under the VDD rail
+     - ebpcell/lefgen.py refuses an OBS on any layer but Metal1, so a Metal2 shape stops `make lef`. tests/test_views.py tries the refusal with a GatPoly OBS (case obs_gatpoly of test_lef_step_refuses_what_it_cannot_pass); it has no Metal2 case
+   * - U2
+     - blocks/tour/abut.tcl and blocks/tour/placement.py took as neighbours only the cells with the same lower edge. With sg13g2_inv_1 at x = 30.24 um in row 0, sg13g2_inv_1 at 35.04 um in row 1 (MX) and a double-height cell at 40.32 um on rows 0 and 1, the abutment step slid the slice to 31.68 um, across the row 1 inverter, and check_placement reported DPL-0005 and DPL-0033. Nothing checked for a kit cell beside the slice in each of its two rows
+     - high
+     - both scripts take as a neighbour every cell whose rows overlap the moving cell's, and a cell slides by the smallest free gap over all its rows. In each row where a double-height cell then touches no kit cell, the abutment step slides the nearest kit cell of that row up to it, unless the kit cell already touches a row cell. placement.py requires each double-height cell in N and FS, on rows whose lower rail is VSS, beside a kit cell that is no filler in each of its two drawn rows, and fails on cells that overlap
+     - tests/test_tour.py runs abut.tcl in OpenROAD on the tour's floorplan with the three-cell case and its mirror image, where the former script fails with DPL-0005 and DPL-0033, and judges the same placements with placement.py. The tour's ORFS run with ebp_dh rows and the slice waits for the Liberty of ebp_ser2_1 (signoff/pending ebpcell:routed:uses/ebp_ser2_1)
+   * - U3
+     - ebpcell/lefgen.py stops on an OBS layer other than Metal1, so a slice with a jumper would have stopped `make lef`, and with it the lef, routed and rebuilt checks
+     - medium
+     - none. With the jumpers withdrawn under U1, the refusal is what keeps Metal2 out of every cell
+     - the lefgen test of U1

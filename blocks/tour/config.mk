@@ -21,8 +21,17 @@ export ADDITIONAL_FAST_LIBS = $(PROJECT_HOME)/lib/ebpcell_fast_1p32V_m40C.lib
 # FLOORPLAN AND PLACEMENT
 # The platform's power ring and TopMetal straps need a core about 55 um on a side, far more than the
 # cells fill, so a high placement density keeps the cells together and beside each other.
+# OpenROAD starts the core with an unflipped CoreSite row, whose lower rail is VSS, and lays an
+# ebp_dh row on every second CoreSite row from there, in R0 and MX by turns. The core is 16 rows
+# high, an even count, so that the top ebp_dh row also ends on the core's last rail.
 export DIE_AREA = 0 0 96.96 98.28
 export CORE_AREA = 18.24 18.9 78.72 79.38
+export ADDITIONAL_SITES = ebp_dh
 export PLACE_DENSITY = 0.85
 export POST_DETAIL_PLACE_TCL = $(TOUR_HOME)/abut.tcl
 export OR_SEED = 1
+
+# THREADS
+# With a thread for every core, global placement spun for 23 s on a 0.2 s job whenever two other
+# jobs held cores, so OpenROAD takes the two cores that the tour is budgeted for.
+export NUM_CORES = 2

@@ -6,18 +6,22 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-
-from ebpcell.celldef import CellDefinitionError, load  # noqa: E402
 
 KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 KIT_PREFIX = "sg13g2_"
+KIT_SITE = "CoreSite"
 # Fill and decap cells hold no logic, so a row cell beside only those has met no kit cell's layout.
 FILLERS = re.compile(r"^sg13g2_(fill|decap)_\d+$")
 # Row orientations in DEF: a cell in an unflipped row and one in a flipped row
 ORIENTATIONS = ("N", "FS")
+# The rail at the lower edge of a kit row, by the row's orientation
+LOWER_RAIL = {"N": "VSS", "FS": "VDD"}
+# Orientations that turn a cell upside down, so that its drawn lower row stands in its top row
+UPSIDE_DOWN = {"FS", "S"}
+ROW_NAMES = {2: ("lower row", "upper row")}
 
 COMPONENT = re.compile(r"^\s*-\s+(\S+)\s+(\S+)\s+.*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)\s*;")
+ROW = re.compile(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s", re.M)
 
 
 class PlacementError(ValueError):
@@ -42,56 +46,115 @@ def def_components(text):
     return found, int(units.group(1))
 
 
-def lef_widths(texts):
-    widths = {}
+def def_rows(text):
+    """The orientation of each row of the kit's site, by its lower edge in database units."""
+    rows = {}
+    for name, site, _, y, orientation in ROW.findall(text):
+        if site != KIT_SITE:
+            continue
+        if rows.setdefault(int(y), orientation) != orientation:
+            raise PlacementError(f"rows of {KIT_SITE} at y {y} differ in orientation ({name} is {orientation})")
+    return rows
+
+
+def lef_sizes(texts):
+    """Width and height in um of each macro, and the height of the kit's row."""
+    sizes, row_height = {}, None
     for text in texts:
         for name, body in re.findall(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
             size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
             if size:
-                widths[name] = float(size.group(1))
-    return widths
+                sizes[name] = (float(size.group(1)), float(size.group(2)))
+        site = re.search(rf"^\s*SITE\s+{KIT_SITE}\s*$(.*?)^\s*END\s+{KIT_SITE}\s*$", text, re.M | re.S)
+        height = site and re.search(r"^\s*SIZE\s+[\d.]+\s+BY\s+([\d.]+)\s*;", site.group(1), re.M)
+        if height:
+            row_height = float(height.group(1))
+    if row_height is None:
+        raise PlacementError(f"no LEF defines SITE {KIT_SITE}")
+    return sizes, row_height
 
 
-def neighbours(components, units, widths):
-    """For each instance, the masters of the instances that touch its left and right sides in its row."""
-    rows = {}
+def neighbours(components, units, sizes, row_height):
+    """For each instance and each row that it covers, bottom first, the masters that touch its sides there.
+
+    A cell is a neighbour in every row that both cells cover, so a double-height cell meets the
+    cells of both its rows. Cells that overlap in a row are returned as faults.
+    """
+    step = round(row_height * units)
+    rows, touching = {}, {}
     for name, master, x, y, orientation in components:
-        if master not in widths:
-            raise PlacementError(f"no LEF width for {master} ({name})")
-        rows.setdefault(y, []).append((x, x + round(widths[master] * units), name, master))
-    found = {}
-    for row in rows.values():
-        row.sort()
-        for index, (x0, x1, name, master) in enumerate(row):
-            sides = []
-            if index > 0 and row[index - 1][1] == x0:
-                sides.append(row[index - 1][3])
-            if index + 1 < len(row) and row[index + 1][0] == x1:
-                sides.append(row[index + 1][3])
-            found[name] = sides
-    return found
+        if master not in sizes:
+            raise PlacementError(f"no LEF size for {master} ({name})")
+        width, height = sizes[master]
+        count = round(height / row_height)
+        if count < 1 or abs(count * row_height - height) > 1e-6:
+            raise PlacementError(f"{master} is {height} um high, not a whole number of {row_height} um rows")
+        touching[name] = [[] for _ in range(count)]
+        for row in range(count):
+            rows.setdefault(y + row * step, []).append((x, x + round(width * units), name, master, row))
+    overlaps = []
+    for y, row_cells in sorted(rows.items()):
+        row_cells.sort()
+        ends, starts = {}, {}
+        for x0, x1, _, master, _ in row_cells:
+            ends.setdefault(x1, []).append(master)
+            starts.setdefault(x0, []).append(master)
+        reach = None
+        for x0, x1, name, master, row in row_cells:
+            touching[name][row] = ends.get(x0, []) + starts.get(x1, [])
+            if reach and x0 < reach[0]:
+                overlaps.append(f"{name} overlaps {reach[1]} in the row at y {y / units:.2f} um")
+            if not reach or x1 > reach[0]:
+                reach = (x1, name)
+    return touching, overlaps
 
 
-def judge(components, units, widths, cells):
-    """Lines of the report and the faults: each row cell in both orientations and beside a kit cell."""
-    touching = neighbours(components, units, widths)
+def judge(components, units, sizes, cells, rows, row_height):
+    """Lines of the report and the faults.
+
+    Each row cell must stand in both orientations and touch a kit cell that is no filler. A cell
+    of several rows must do so in each of its drawn rows, and stand on rows whose lower rail is VSS.
+    """
+    touching, overlaps = neighbours(components, units, sizes, row_height)
     lines, faults = [], []
     for cell in cells:
-        placed = [(name, orientation) for name, master, _, _, orientation in components if master == cell]
+        placed = [(name, y, orientation) for name, master, _, y, orientation in components if master == cell]
         if not placed:
             faults.append(f"{cell} is not placed")
             continue
-        orientations = sorted({orientation for _, orientation in placed})
-        kit = sorted({master for name, _ in placed for master in touching[name]
-                      if master.startswith(KIT_PREFIX) and not FILLERS.match(master)})
-        lines.append(f"{cell}: {len(placed)} placed, orientations {' '.join(orientations)}, "
-                     f"beside {' '.join(kit) if kit else 'no kit logic cell'}")
+        orientations = sorted({orientation for _, _, orientation in placed})
+        count = len(touching[placed[0][0]])
+
+        # KIT NEIGHBOURS BY DRAWN ROW
+        beside = [set() for _ in range(count)]
+        for name, _, orientation in placed:
+            drawn = touching[name][::-1] if orientation in UPSIDE_DOWN else touching[name]
+            for row, masters in enumerate(drawn):
+                beside[row].update(master for master in masters
+                                   if master.startswith(KIT_PREFIX) and not FILLERS.match(master))
+        if count == 1:
+            names = [""]
+        else:
+            names = list(ROW_NAMES.get(count, [f"row {row}" for row in range(count)]))
+        parts = [f"{name} beside {' '.join(sorted(kit)) if kit else 'no kit logic cell'}".strip()
+                 for name, kit in zip(names, beside)]
+        lines.append(f"{cell}: {len(placed)} placed, orientations {' '.join(orientations)}, {', '.join(parts)}")
         missing = [orientation for orientation in ORIENTATIONS if orientation not in orientations]
         if missing:
             faults.append(f"{cell} has no instance in orientation {' '.join(missing)}")
-        if not kit:
-            faults.append(f"{cell} touches no kit logic cell")
-    return lines, faults
+        for name, kit in zip(names, beside):
+            if not kit:
+                faults.append(f"{cell} touches no kit logic cell{f' in its {name}' if name else ''}")
+
+        # RAILS
+        if count > 1:
+            for name, y, _ in placed:
+                if y not in rows:
+                    faults.append(f"{name} ({cell}) stands on no {KIT_SITE} row")
+                elif LOWER_RAIL.get(rows[y]) != "VSS":
+                    rail = LOWER_RAIL.get(rows[y], f"unknown, the row being {rows[y]}")
+                    faults.append(f"{name} ({cell}) stands on a row whose lower rail is {rail}")
+    return lines, faults + overlaps
 
 
 def main(argv=None):
@@ -104,19 +167,16 @@ def main(argv=None):
     try:
         config = tomllib.loads(Path(arguments.config).read_text())
         cells = config["library"]["cells"]
-        lefs = [ROOT / pattern.replace("{cell}", cell) for cell in cells for pattern in config["library"]["lef"]]
-        # The block holds the combinational row cells only, as blocks/tour/generate.py builds it.
-        sequential = [cell for cell in cells if "ff" in load(ROOT / "cells" / cell / "cell.toml")]
-        cells = [cell for cell in cells if cell not in sequential]
+        lefs = sorted({ROOT / pattern.replace("{cell}", cell) for cell in cells for pattern in config["library"]["lef"]})
         kit_lef = Path(arguments.kit_lef) if arguments.kit_lef else Path(
             os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF
-        texts = [path.read_text() for path in lefs + [kit_lef]]
-        components, units = def_components(Path(arguments.def_file).read_text())
-        lines, faults = judge(components, units, lef_widths(texts), cells)
-    except (OSError, KeyError, tomllib.TOMLDecodeError, PlacementError, CellDefinitionError) as error:
+        sizes, row_height = lef_sizes([path.read_text() for path in lefs + [kit_lef]])
+        text = Path(arguments.def_file).read_text()
+        components, units = def_components(text)
+        lines, faults = judge(components, units, sizes, cells, def_rows(text), row_height)
+    except (OSError, KeyError, tomllib.TOMLDecodeError, PlacementError) as error:
         print(f"placement: {error}", file=sys.stderr)
         return 1
-    lines += [f"{cell}: sequential, not in the block" for cell in sequential]
     Path(arguments.report).write_text("\n".join(lines + [f"fault: {fault}" for fault in faults]) + "\n")
     print("\n".join(lines))
     for fault in faults:

@@ -3,8 +3,8 @@ module tour (clk, rst_n, din, dout);
   input clk, rst_n, din;
   output dout;
 
-  wire [9:0] q;
-  wire [10:3] d;
+  wire [13:0] q;
+  wire [14:3] d;
 
   // LEAD FLOPS
   sg13g2_dfrbpq_1 flop_0 (.CLK(clk), .RESET_B(rst_n), .D(din), .Q(q[0]));
@@ -41,6 +41,22 @@ module tour (clk, rst_n, din, dout);
 
   // EBP_MUX2_1 COPY 3
   ebp_mux2_1 ebp_mux2_1_3 (.A0(q[9]), .A1(q[8]), .S(q[7]), .X(d[10]));
-  sg13g2_dfrbpq_1 flop_10 (.CLK(clk), .RESET_B(rst_n), .D(d[10]), .Q(dout));
+  sg13g2_dfrbpq_1 flop_10 (.CLK(clk), .RESET_B(rst_n), .D(d[10]), .Q(q[10]));
+
+  // EBP_SER2_1 COPY 0
+  ebp_ser2_1 ebp_ser2_1_0 (.D0(q[10]), .D1(q[9]), .S(q[8]), .CLK(clk), .Q(d[11]));
+  sg13g2_dfrbpq_1 flop_11 (.CLK(clk), .RESET_B(rst_n), .D(d[11]), .Q(q[11]));
+
+  // EBP_SER2_1 COPY 1
+  ebp_ser2_1 ebp_ser2_1_1 (.D0(q[11]), .D1(q[10]), .S(q[9]), .CLK(clk), .Q(d[12]));
+  sg13g2_dfrbpq_1 flop_12 (.CLK(clk), .RESET_B(rst_n), .D(d[12]), .Q(q[12]));
+
+  // EBP_SER2_1 COPY 2
+  ebp_ser2_1 ebp_ser2_1_2 (.D0(q[12]), .D1(q[11]), .S(q[10]), .CLK(clk), .Q(d[13]));
+  sg13g2_dfrbpq_1 flop_13 (.CLK(clk), .RESET_B(rst_n), .D(d[13]), .Q(q[13]));
+
+  // EBP_SER2_1 COPY 3
+  ebp_ser2_1 ebp_ser2_1_3 (.D0(q[13]), .D1(q[12]), .S(q[11]), .CLK(clk), .Q(d[14]));
+  sg13g2_dfrbpq_1 flop_14 (.CLK(clk), .RESET_B(rst_n), .D(d[14]), .Q(dout));
 
 endmodule
