@@ -105,7 +105,7 @@ We keep here each finding of the design review of the first plan, of its second 
      - B of ebp_xdfrbpq_1 and S of ebp_ser2_1 entered on diffusion. STA holds such a pin static, so the delay that its driver added to the other inputs' paths went unseen
      - medium
      - every slice pin drives gates only, with inverters on D0, D1 and S of ebp_ser2_1 and two inverters on B of ebp_xdfrbpq_1
-     - signoff's lvs of ebp_ser2_1 against its schematic, which has inverters on S, D0 and D1, and arcs on every pin once its Liberty is made (signoff/pending ebpcell:arcs:ebp_ser2_1/*)
+     - signoff's lvs of ebp_ser2_1 against its schematic, which has inverters on S, D0 and D1, and arcs on every pin once its Liberty is made (signoff/pending ebpcell:arcs:ebp_ser2_1/\*)
    * - U1
      - a Metal2 jumper across the VDD rail of a double-height cell is shorted to VDD wherever a TopMetal1 strap crosses that rail. The platform's via stack there has a Metal2 pad over the strap's width and 0.145 um either side of the rail, and a stand-in placed at x = 66.72 um in the tour's core put its jumper at 69.50 to 69.70 um, inside the pad at 68.72 to 70.56 um. Placement, pdngen, detailed routing and check_drc reported nothing, because both shapes are fixed
      - high
