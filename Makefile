@@ -5,7 +5,7 @@ export PDK_ROOT
 
 CELLS := ebp_xor2_1 ebp_mux2_1 ebp_ser2_1
 # Cells with a Liberty, whose models take their specify delays from it
-CHARACTERISED := ebp_xor2_1 ebp_mux2_1
+CHARACTERISED := ebp_xor2_1 ebp_mux2_1 ebp_ser2_1
 BENCH_KIT_CELLS := sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1 sg13g2_buf_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
@@ -117,7 +117,8 @@ $(BUILD)/lib/ebpcell_%.lib: $(BUILD)/char/%.json $(CHARACTERISED_LEF) $(CHAR) | 
 # ROUTED TOUR
 # The committed block is checked against the generator's output by signoff's rebuilt check. ORFS
 # works in a run folder of its own under build/, and its log is kept there.
-$(BUILD)/blocks/tour.v: blocks/tour/generate.py signoff/ebpcell.toml $(DEFINITIONS) | $(VENV)/ready
+$(BUILD)/blocks/tour.v: blocks/tour/generate.py blocks/tour/config.mk signoff/ebpcell.toml $(DEFINITIONS) \
+		$(wildcard lef/*.lef) | $(VENV)/ready
 	mkdir -p $(dir $@)
 	$(PYTHON) blocks/tour/generate.py --out $@
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from ebpcell import spice
 from ebpcell.celldef import CellDefinitionError, load
 
-from . import decks, plan
+from . import decks, plan, sequential
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/ebpcell.limits.toml"
@@ -157,18 +157,24 @@ def collect(definition, cell, corner, done):
 def characterise(definitions, corner, runner, folder, netlists):
     """Every cell of definitions (cell name to definition) at one corner, with the runs' CPU seconds."""
     work = []
+    cells, seconds = {}, {}
     for cell, definition in definitions.items():
-        combinational(cell, definition)
         netlist = Path(netlists) / f"{cell}.spice"
         if not netlist.is_file():
             raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
+        if "ff" in definition:
+            cells[cell], seconds[cell] = sequential.characterise_cell(cell, definition, netlist, corner, runner,
+                                                                      Path(folder) / "decks" / cell)
+            continue
         work += [(cell, key, job) for key, job in jobs(definition, cell, netlist, corner, Path(folder) / "decks")]
     results = runner.run([job for _, _, job in work])
-    cells = {}
     for cell, definition in definitions.items():
+        if "ff" in definition:
+            continue
         done = [(key, result) for (owner, key, _), result in zip(work, results) if owner == cell]
         cells[cell] = collect(definition, cell, corner, done)
-    return cells, sum(result.cpu_seconds for result in results)
+        seconds[cell] = sum(result.cpu_seconds for _, result in done)
+    return {cell: cells[cell] for cell in definitions}, {cell: seconds[cell] for cell in definitions}
 
 
 def main(argv=None):
@@ -184,8 +190,10 @@ def main(argv=None):
         corner = corner_of(arguments.corner)
         definitions = {cell: load(ROOT / "cells" / cell / "cell.toml") for cell in arguments.cells}
         runner = spice.Runner(Path(arguments.run) / "runs", workers=arguments.workers)
-        cells, cpu_seconds = characterise(definitions, corner, runner, arguments.run, arguments.netlists)
-    except (CharacteriseError, CellDefinitionError, spice.SpiceError, decks.DeckError, plan.PlanError) as error:
+        cells, cell_seconds = characterise(definitions, corner, runner, arguments.run, arguments.netlists)
+        cpu_seconds = sum(cell_seconds.values())
+    except (CharacteriseError, CellDefinitionError, spice.SpiceError, decks.DeckError, plan.PlanError,
+            sequential.SequentialError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
     total = sum(usage.ru_utime + usage.ru_stime for usage in
@@ -194,10 +202,12 @@ def main(argv=None):
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps({"corner": arguments.corner, "process": corner.process, "vdd": corner.vdd,
                                   "temp": corner.temp, "slews": plan.SLEWS, "loads": plan.LOADS,
-                                  "cpu_seconds": total, "ngspice_cpu_seconds": cpu_seconds, "cells": cells},
+                                  "cpu_seconds": total, "ngspice_cpu_seconds": cpu_seconds,
+                                  "cell_seconds": cell_seconds, "cells": cells},
                                  indent=1))
+    shares = ", ".join(f"{cell} {seconds / 60:.2f}" for cell, seconds in cell_seconds.items())
     print(f"char: {arguments.corner}, {len(cells)} cells, {total / 60:.2f} CPU minutes "
-          f"({cpu_seconds / 60:.2f} in ngspice)")
+          f"({cpu_seconds / 60:.2f} in ngspice: {shares})")
     return 0
 
 

@@ -8,11 +8,14 @@ from ebpcell.celldef import CellDefinitionError, load
 
 from . import tables
 from .plan import LOADS, SLEWS
+from .sequential import CONSTRAINT_SLEWS
 
 ROOT = Path(__file__).resolve().parents[1]
 DELAY_TEMPLATE = "delay_7x7"
 POWER_TEMPLATE = "energy_7x7"
 PASSIVE_TEMPLATE = "passive_energy_7"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+PULSE_TEMPLATE = "pulse_width_3"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -165,16 +168,19 @@ def header(writer, name, corner):
     template(writer, "lu_table_template", DELAY_TEMPLATE, "input_net_transition", "total_output_net_capacitance")
     template(writer, "power_lut_template", POWER_TEMPLATE, "input_transition_time", "total_output_net_capacitance")
     template(writer, "power_lut_template", PASSIVE_TEMPLATE, "input_transition_time")
+    template(writer, "lu_table_template", CONSTRAINT_TEMPLATE, "constrained_pin_transition",
+             "related_pin_transition", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+    template(writer, "lu_table_template", PULSE_TEMPLATE, "constrained_pin_transition", None, CONSTRAINT_SLEWS)
 
 
-def template(writer, kind, name, first, second=None):
+def template(writer, kind, name, first, second=None, first_index=SLEWS, second_index=LOADS):
     writer.open(f"{kind} ({name})")
     writer.attribute("variable_1", first)
     if second:
         writer.attribute("variable_2", second)
-    writer.line(f'index_1 ("{index(SLEWS)}");')
+    writer.line(f'index_1 ("{index(first_index)}");')
     if second:
-        writer.line(f'index_2 ("{index(LOADS)}");')
+        writer.line(f'index_2 ("{index(second_index)}");')
     writer.close()
 
 
@@ -233,11 +239,17 @@ def timing(writer, pin, found):
 
 
 def input_pin(writer, pin, data):
+    writer.open(f"pin ({pin})")
+    writer.attribute("direction", "input")
+    pin_capacitance(writer, pin, data)
+    passive_power(writer, pin, data)
+    writer.close()
+
+
+def pin_capacitance(writer, pin, data):
     if pin not in data["capacitance"]:
         raise LibertyError(f"{data['cell']}: no capacitance of {pin}")
     per_state = data["capacitance"][pin]
-    writer.open(f"pin ({pin})")
-    writer.attribute("direction", "input")
     writer.attribute("max_transition", number(SLEWS[-1]))
     edges = {}
     for edge in ("rise", "fall"):
@@ -247,13 +259,93 @@ def input_pin(writer, pin, data):
     for edge in ("rise", "fall"):
         writer.attribute(f"{edge}_capacitance", number(edges[edge][0]))
         writer.line(f"{edge}_capacitance_range ({number(edges[edge][1])}, {number(edges[edge][0])});")
+
+
+def passive_power(writer, pin, data):
     for record in data["passive"]:
         if record["pin"] != pin:
             continue
         writer.open("internal_power ()")
-        writer.attribute("when", record["when"], True)
+        if record["when"]:
+            writer.attribute("when", record["when"], True)
         writer.table("rise_power", PASSIVE_TEMPLATE, record["rise_energy"], SLEWS)
         writer.table("fall_power", PASSIVE_TEMPLATE, record["fall_energy"], SLEWS)
+        writer.close()
+
+
+# FLIP-FLOPS
+def flop_group(writer, definition, data, area):
+    """A flip-flop as the kit writes sg13g2_dfrbpq_1: ff group, rising_edge arc, setup, hold, pulse width."""
+    cell, clock, output = definition["cell"], data["clock"], data["output"]
+    writer.open(f"cell ({cell})")
+    writer.attribute("area", number(area))
+    writer.attribute("cell_footprint", cell, True)
+    leakage = data["leakage"]
+    writer.attribute("cell_leakage_power", number(sum(item["value"] for item in leakage) / len(leakage)))
+    for item in leakage:
+        writer.open("leakage_power ()")
+        writer.attribute("value", number(item["value"]))
+        writer.attribute("when", item["when"], True)
+        writer.close()
+    writer.open("ff (IQ,IQN)")
+    writer.attribute("clocked_on", definition["ff"]["clocked_on"], True)
+    writer.attribute("next_state", definition["ff"]["next_state"], True)
+    writer.close()
+
+    # OUTPUT
+    tables_ = data["clock_to_q"]
+    writer.open(f"pin ({output})")
+    writer.attribute("direction", "output")
+    writer.attribute("function", "IQ", True)
+    writer.attribute("min_capacitance", number(LOADS[0]))
+    writer.attribute("max_capacitance", number(LOADS[-1]))
+    writer.open("timing ()")
+    writer.attribute("related_pin", clock, True)
+    writer.attribute("timing_sense", "non_unate")
+    writer.attribute("timing_type", "rising_edge")
+    for name in TIMING_TABLES:
+        writer.table(name, DELAY_TEMPLATE, tables_[name], SLEWS, LOADS)
+    writer.close()
+    writer.open("internal_power ()")
+    writer.attribute("related_pin", clock, True)
+    writer.table("rise_power", POWER_TEMPLATE, tables_["rise_energy"], SLEWS, LOADS)
+    writer.table("fall_power", POWER_TEMPLATE, tables_["fall_energy"], SLEWS, LOADS)
+    writer.close()
+    writer.close()
+
+    # CLOCK
+    writer.open(f"pin ({clock})")
+    writer.attribute("clock", "true")
+    writer.attribute("direction", "input")
+    pin_capacitance(writer, clock, data)
+    writer.open("timing ()")
+    writer.attribute("related_pin", clock, True)
+    writer.attribute("timing_type", "min_pulse_width")
+    writer.table("rise_constraint", PULSE_TEMPLATE, data["pulse_width"]["high"], CONSTRAINT_SLEWS)
+    writer.table("fall_constraint", PULSE_TEMPLATE, data["pulse_width"]["low"], CONSTRAINT_SLEWS)
+    writer.close()
+    passive_power(writer, clock, data)
+    writer.close()
+
+    # DATA
+    for pin in definition["inputs"]:
+        if pin == clock:
+            continue
+        if pin not in data["constraints"]:
+            raise LibertyError(f"{cell}: no setup or hold of {pin}")
+        writer.open(f"pin ({pin})")
+        writer.attribute("direction", "input")
+        writer.attribute("nextstate_type", "data", True)
+        pin_capacitance(writer, pin, data)
+        for kind in ("hold", "setup"):
+            writer.open("timing ()")
+            writer.attribute("related_pin", clock, True)
+            writer.attribute("timing_type", f"{kind}_rising")
+            for edge in ("rise", "fall"):
+                writer.table(f"{edge}_constraint", CONSTRAINT_TEMPLATE, data["constraints"][pin][kind][edge],
+                             CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+            writer.close()
+        passive_power(writer, pin, data)
         writer.close()
     writer.close()
 
@@ -267,7 +359,9 @@ def library(results, definitions, lef_folder):
     for cell, definition in definitions.items():
         if cell not in results["cells"]:
             raise LibertyError(f"no runs of {cell} at {results['corner']}")
-        cell_group(writer, definition, results["cells"][cell], lef_area(Path(lef_folder) / f"{cell}.lef", cell))
+        data = results["cells"][cell]
+        group = flop_group if data.get("sequential") else cell_group
+        group(writer, definition, data, lef_area(Path(lef_folder) / f"{cell}.lef", cell))
     writer.close()
     return "\n".join(writer.lines) + "\n"
 

@@ -23,11 +23,46 @@ def delay(timing, name):
     return tables.lookup(first, second, values, SPECIFY_SLEW, SPECIFY_LOAD)
 
 
-def specify(definition, liberty):
+def constraint(timing, name):
+    groups = timing.children(name)
+    if len(groups) != 1:
+        raise reader.ReadError(f"timing of {timing.attributes.get('related_pin')} has {len(groups)} {name} tables")
+    first, second, values = reader.table(groups[0])
+    return tables.lookup(first, second, values, SPECIFY_SLEW, SPECIFY_SLEW)
+
+
+def flop_specify(definition, liberty):
+    """CLK to Q at the specify point, and each data pin's setup and hold there, the larger of its edges."""
     cell = liberty.child("cell", definition["cell"])
+    clock, _ = edge(definition["ff"]["clocked_on"], "clocked_on")
+    lines = []
+    for output in definition["outputs"]:
+        timings = [timing for timing in cell.child("pin", output).children("timing")
+                   if timing.attributes.get("related_pin") == clock]
+        if len(timings) != 1:
+            raise reader.ReadError(f"{definition['cell']}: {len(timings)} timings from {clock} to {output}")
+        lines.append(f"    ({clock} => {output}) = ({delay(timings[0], 'cell_rise'):.4f}, "
+                     f"{delay(timings[0], 'cell_fall'):.4f});")
+    for pin in definition["inputs"]:
+        if pin == clock:
+            continue
+        limits = {}
+        for timing in cell.child("pin", pin).children("timing"):
+            kind = timing.attributes.get("timing_type")
+            if kind in ("setup_rising", "hold_rising"):
+                limits[kind] = max(constraint(timing, "rise_constraint"), constraint(timing, "fall_constraint"))
+        missing = [kind for kind in ("setup_rising", "hold_rising") if kind not in limits]
+        if missing:
+            raise reader.ReadError(f"{definition['cell']}: {pin} has no {' '.join(missing)}")
+        lines.append(f"    $setuphold(posedge {clock}, {pin}, {limits['setup_rising']:.4f}, "
+                     f"{limits['hold_rising']:.4f});")
+    return ["  specify"] + lines + ["  endspecify", ""]
+
+
+def specify(definition, liberty):
     if "ff" in definition:
-        raise ModelError(f"{definition['cell']}: vlog takes no specify delays of a sequential cell; "
-                         "write its model without --liberty")
+        return flop_specify(definition, liberty)
+    cell = liberty.child("cell", definition["cell"])
     lines = []
     for output in definition["outputs"]:
         timings = cell.child("pin", output).children("timing")

@@ -280,10 +280,11 @@ def test_function_of_an_undefined_input_fails():
 
 
 # SEQUENTIAL CELLS
-def test_characteriser_refuses_a_sequential_cell(tmp_path, capsys):
+def test_characteriser_takes_a_sequential_cell_only_with_its_netlist(tmp_path, capsys):
     assert characterise.main(["--corner", "typ_1p20V_25C", "--cells", "ebp_ser2_1", "--out",
-                              str(tmp_path / "typ.json"), "--run", str(tmp_path / "run"), "--workers", "1"]) == 1
-    assert "ebp_ser2_1 is sequential" in capsys.readouterr().err
+                              str(tmp_path / "typ.json"), "--run", str(tmp_path / "run"), "--workers", "1",
+                              "--netlists", str(tmp_path / "nokit")]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
     assert not (tmp_path / "typ.json").exists()
 
 

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -146,17 +147,19 @@ def test_yosys_reads_the_flip_flop_model(definition, flop, tmp_path):
 
 
 def test_verilog_step_fails_on_a_liberty_without_the_cell(tmp_path, capsys):
-    assert TYPICAL_LIBERTY.is_file()
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib" \
+        / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    assert kit.is_file()
     output = tmp_path / "ebp_ser2_1.v"
-    assert vlog.main([str(SERIALISER), str(output), "--liberty", str(TYPICAL_LIBERTY)]) == 1
+    assert vlog.main([str(SERIALISER), str(output), "--liberty", str(kit)]) == 1
     assert "no cell (ebp_ser2_1)" in capsys.readouterr().err
     assert not output.exists()
 
 
-def test_verilog_step_takes_no_specify_of_a_sequential_cell(tmp_path, capsys):
+def test_verilog_step_fails_on_a_flip_flop_without_its_timing(tmp_path, capsys):
     output = tmp_path / "ebp_ser2_1.v"
     assert vlog.main([str(SERIALISER), str(output), "--liberty", str(MODEL_CASES / "sequential.lib")]) == 1
-    assert "no specify delays of a sequential cell" in capsys.readouterr().err
+    assert "0 timings from CLK to Q" in capsys.readouterr().err
     assert not output.exists()
 
 

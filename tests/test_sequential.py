@@ -1,0 +1,161 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from char import decks, reader, sequential, tables
+from ebpcell import spice
+from ebpcell.celldef import load
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/sequential"
+SERIALISER = load(ROOT / "cells/ebp_ser2_1/cell.toml")
+SCHEMATIC = ROOT / "cells/ebp_ser2_1/ebp_ser2_1.spice"
+EXTRACTED = ROOT / "build/extracted/ebp_ser2_1.spice"
+TYPICAL_LIBERTY = ROOT / "lib/ebpcell_typ_1p20V_25C.lib"
+TYPICAL = spice.Corner("tt", 1.2, 25)
+
+
+def case(pin, rises, **state):
+    found = [item for item in sequential.cases(SERIALISER)
+             if item.pin == pin and item.rises == rises and item.state.dict() == state]
+    assert len(found) == 1
+    return found[0]
+
+
+# CASES AND PICKS
+def test_every_sensitising_side_state_is_a_case():
+    names = [item.name for item in sequential.cases(SERIALISER)]
+    assert len(names) == 12
+    assert "s_rise_d00_d11" in names and "s_rise_d00_d10" not in names
+    assert case("D0", True, D1=1, S=0).stored == 1
+    assert case("S", True, D0=1, D1=0).stored == 0
+
+
+@pytest.mark.parametrize("values", [(0.120, 0.135), (0.135, 0.120)])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_largest_requirement_over_side_states(values, kind):
+    assert sequential.largest(values) == pytest.approx(0.135)
+    assert tables.WORST[kind](values) == pytest.approx(0.135)
+
+
+def test_no_side_state_fails():
+    with pytest.raises(sequential.SequentialError, match="no side state"):
+        sequential.largest([])
+
+
+@pytest.mark.parametrize("slew", [sequential.CONSTRAINT_SLEWS[-1] + 0.001, sequential.CONSTRAINT_SLEWS[0] - 0.001])
+def test_pulse_width_just_past_the_grid_end_is_refused(slew):
+    ports = decks.ports(SCHEMATIC, "ebp_ser2_1")
+    with pytest.raises(sequential.SequentialError, match="not a point of the constraint grid"):
+        sequential.search_deck("ebp_ser2_1", ports, SERIALISER, "high", None, sequential.CONSTRAINT_SLEWS[0], slew,
+                               (0.05, 0.45), 1.2)
+
+
+# SEARCH OUTPUT
+def test_search_that_never_held_its_answer_fails():
+    with pytest.raises(sequential.SequentialError, match="did not hold the answer"):
+        sequential.search_result({"result": 0.0, "search_failed": 1.0}, "deck setup.sp")
+    assert sequential.search_result({"result": 1.5e-10, "search_failed": 0.0}, "deck setup.sp") == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("result = 1.5E-10\n", "no figure search_failed"),
+    ("result = 1.5E-10 ps\nsearch_failed = 0\n", "cannot read"),
+])
+def test_missing_or_garbled_search_output_fails(text, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.figures(text, ["result", "search_failed"], "deck setup.sp")
+
+
+# SEARCHES IN NGSPICE
+def search(tmp_path, bracket, widenings=sequential.WIDENINGS, monkeypatch=None):
+    if monkeypatch is not None:
+        monkeypatch.setattr(sequential, "WIDENINGS", widenings)
+    ports = decks.ports(SCHEMATIC, "ebp_ser2_1")
+    text, names = sequential.search_deck("ebp_ser2_1", ports, SERIALISER, "setup", case("D0", True, D1=0, S=0),
+                                         0.0186, 0.0186, bracket, 1.2)
+    deck = tmp_path / "setup.sp"
+    deck.write_text(text)
+    runner = spice.Runner(tmp_path / "runs", workers=1)
+    result = runner.run([spice.Job(deck, TYPICAL, (str(SCHEMATIC),), tuple(names), tag="setup")])[0]
+    return sequential.search_result(result.figures, "deck setup.sp")
+
+
+def test_setup_search_fails_when_capture_fails_just_past_its_bracket(tmp_path, monkeypatch):
+    found = search(tmp_path, (0.0, 0.4))
+    assert 0.05 < found < 0.3
+    with pytest.raises(sequential.SequentialError, match="did not hold the answer"):
+        search(tmp_path, (found - 0.05, found - 0.002), widenings=0, monkeypatch=monkeypatch)
+
+
+# AGAINST SIMULATIONS WRITTEN APART
+def liberty_cell():
+    if not TYPICAL_LIBERTY.is_file() or not EXTRACTED.is_file():
+        pytest.fail(f"{TYPICAL_LIBERTY} or {EXTRACTED} is missing; run make first")
+    return reader.read(TYPICAL_LIBERTY).child("cell", "ebp_ser2_1")
+
+
+def table_value(pin, timing_type, name, row, column):
+    for timing in liberty_cell().child("pin", pin).children("timing"):
+        if timing.attributes.get("timing_type") == timing_type:
+            _, _, values = reader.table(timing.children(name)[0])
+            return values[row][column]
+    pytest.fail(f"no {timing_type} on {pin}")
+
+
+def run_case(tmp_path, name, replacements, figures):
+    text = (CASES / name).read_text()
+    for key, value in replacements.items():
+        text = text.replace(key, value)
+    deck = tmp_path / name
+    deck.write_text(text)
+    runner = spice.Runner(tmp_path / "runs", workers=1)
+    return runner.run([spice.Job(deck, TYPICAL, (str(EXTRACTED),), tuple(figures), tag=deck.stem)])[0].figures
+
+
+def test_setup_agrees_with_a_sweep_of_the_data_time(tmp_path):
+    setup = table_value("D0", "setup_rising", "rise_constraint", 0, 0)
+    found = run_case(tmp_path, "setup_sweep.sp", {"SETUP_NS": f"{setup:.6f}"}, ["early_ok", "late_ok"])
+    assert found["early_ok"] == 1, f"D0 rising {setup * 1.2:.4f} ns before CLK does not capture in time"
+    assert found["late_ok"] == 0, f"D0 rising {setup * 0.8:.4f} ns before CLK still captures in time"
+
+
+def test_clock_to_q_agrees_with_a_second_simulation(tmp_path):
+    found = run_case(tmp_path, "clock_to_q.sp", {}, ["q_rise", "q_fall"])
+    assert found["q_rise"] * 1e9 == pytest.approx(table_value("Q", "rising_edge", "cell_rise", 1, 1), abs=0.001)
+    assert found["q_fall"] * 1e9 == pytest.approx(table_value("Q", "rising_edge", "cell_fall", 1, 1), abs=0.001)
+
+
+def test_model_carries_the_liberty_setup_and_hold(tmp_path):
+    from ebpcell import vlog
+    output = tmp_path / "ebp_ser2_1.v"
+    assert vlog.main([str(ROOT / "cells/ebp_ser2_1/cell.toml"), str(output), "--liberty", str(TYPICAL_LIBERTY)]) == 0
+    text = output.read_text()
+    assert re.search(r"\(CLK => Q\) = \(\d+\.\d{4}, \d+\.\d{4}\);", text)
+    for pin in ("D0", "D1", "S"):
+        assert re.search(rf"\$setuphold\(posedge CLK, {pin}, -?\d+\.\d{{4}}, -?\d+\.\d{{4}}\);", text)
+    if shutil.which("yosys"):
+        run = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {output}"], capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+
+
+# BRACKETS
+def test_bracket_comes_from_the_finished_corners():
+    found = {(0, 0): 0.10, (0, 1): 0.05, (1, 0): 0.30}
+    low, high = sequential.bracket_from("setup", found, (1, 1))
+    assert (low + high) / 2 == pytest.approx(0.25)
+    assert high - low == pytest.approx(2 * sequential.BRACKET_NS)
+
+
+def test_bracket_follows_the_slope_along_an_index():
+    slews = sequential.CONSTRAINT_SLEWS
+    found = {(0, 0): 0.10, (1, 0): 0.20}
+    centre = sequential.guess(found, (2, 0))
+    assert centre == pytest.approx(0.20 + sequential.DAMPING * 0.10 / (slews[1] - slews[0]) * (slews[2] - slews[1]))
+
+
+def test_first_point_takes_the_first_bracket():
+    assert sequential.bracket_from("hold", {}, (0, 0)) == sequential.FIRST_BRACKET["hold"]

@@ -23,7 +23,7 @@ After a change to a cell, `make update` copies the rebuilt LEF, Liberty and Veri
 
 ebp_xor2_1 is the pass-transistor XNOR of the hybrid full-adder paper's Module 1 with a restoring inverter and a keeper, plus a two-device nMOS stack from X to VSS that pulls X low when A = B = 1. cells/ebp_xor2_1/sizing holds the sweep that chose its sizes and a report of the runs.
 
-ebp_ser2_1 (Q <= S ? D1 : D0 on CLK rise, no reset) is the first double-height slice: the inverters on S, D0 and D1, the select gates, the CLK inverters, a TG master-slave flip-flop with clocked feedback and the output inverter. Its schematic, definition, layout and sizing are in cells/ebp_ser2_1/, and the note Floorplan of ebp_ser2_1 there describes how the rows are used. It is not characterised yet, so it has no Liberty, its Verilog model has no delays, and the tour leaves it out.
+ebp_ser2_1 (Q <= S ? D1 : D0 on CLK rise, no reset) is the first double-height slice: the inverters on S, D0 and D1, the select gates, the CLK inverters, a TG master-slave flip-flop with clocked feedback and the output inverter. Its schematic, definition, layout and sizing are in cells/ebp_ser2_1/, and the note Floorplan of ebp_ser2_1 there describes how the rows are used. Its Liberty, Verilog model and place in the tour are as for the other cells, with the flip-flop's tables described under Liberty.
 
 Open items stand in signoff/pending.
 
@@ -39,7 +39,7 @@ Each cells/<cell>/cell.toml names the cell's pins, its Liberty functions and the
 | [outputs] | each output's function of the inputs, or of IQ in a sequential cell |
 | [ff] | next_state and clocked_on, and clear where the cell has an asynchronous clear, as in the kit's flip-flops |
 
-A sequential cell has an [ff] table, and its outputs read the stored state IQ. clocked_on and clear are one input each, written `CLK` or `!RESET_B`, and next_state is a function of the inputs. ebp_ser2_1 has `kit_cell = ["sg13g2_mux2_1", "sg13g2_dfrbpq_1"]`, the pair that it replaces. char.compare takes only cells with one kit cell. The characteriser refuses a sequential cell for now, and blocks/tour/generate.py leaves it out of the block and says so.
+A sequential cell has an [ff] table, and its outputs read the stored state IQ. clocked_on and clear are one input each, written `CLK` or `!RESET_B`, and next_state is a function of the inputs. ebp_ser2_1 has `kit_cell = ["sg13g2_mux2_1", "sg13g2_dfrbpq_1"]`, the pair that it replaces. char.compare takes only cells with one kit cell. The characteriser and the tour take sequential cells as described below.
 
 ## Abstracts and sites
 
@@ -60,7 +60,7 @@ lefgen.py takes the site from the height of the cell's prBoundary (189/4) in the
 
 LEF, Liberty and Verilog are committed in lef/, lib/ and verilog/. GDS is not, so a design that uses our cells needs `make` run here first, which writes build/gds/<cell>.gds. The Makefile finds ORFS in `FLOW_HOME` (default /opt/orfs/flow, the ORFS flow folder with its Makefile) and the kit in `PDK_ROOT` (default /opt/pdk, which holds ihp-sg13g2).
 
-A design's config.mk names our views in these variables. blocks/tour/config.mk sets all of them but ADDITIONAL_SITES, as the tour holds no double-height cell yet.
+A design's config.mk names our views in these variables, and blocks/tour/config.mk sets all of them.
 
 | variable | our files |
 | --- | --- |
@@ -112,7 +112,22 @@ Every side state is simulated at every grid point. States of one sense whose del
 | pin capacitance | charge from the input source over the swing, mean over slews, the largest over side states, with the range beside it |
 | leakage | power from every source at an operating point, in each input state, and their mean for the cell |
 
-The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc. Only the cells in CHARACTERISED of the Makefile are characterised and get `--liberty`, and ebpcell/vlog.py fails when the Liberty lacks the cell. A sequential cell's model holds `reg IQ`, updated from next_state on the clock edge and cleared at once by clear, with `assign Q = IQ`. It has no specify block yet, and vlog refuses a Liberty for it.
+### Flip-flops
+
+char/sequential.py characterises a cell with an [ff] table on the same extracted netlist, at the same corners and thresholds, with Gear integration, since the trapezoidal rule stopped on the slowest CLK ramps. The Liberty writes it as the kit writes sg13g2_dfrbpq_1: an ff group, a non-unate rising_edge arc from CLK to Q, setup_rising and hold_rising on each data pin, and min_pulse_width on CLK.
+
+| figure | how it is measured |
+| --- | --- |
+| CLK to Q | 7 x 7 on CLK slew and load. For each CLK slew one transient stores 1, stores 0 and then keeps 0, with the data set in a quiet slot before each storing rise |
+| internal energy | Q's from the storing rises, CLK's from the rise that keeps Q and from the falls, as for the combinational cells |
+| setup, hold | 3 x 3 on 0.0186, 0.51636 and 2.5074 ns of data and CLK slew, into 0.0234 pF. Setup is the smallest data-to-clock time, 50 % to 50 %, at which Q has crossed 50 % by 1.1 times the settled CLK to Q and ends within 0.1 VDD of its rail. Hold is the smallest time after the edge at which the data may leave again. Each data pin's edge is taken in every side state of the other data pins that moves the next state, and the largest requirement is kept |
+| min_pulse_width | the narrowest CLK high or low pulse, 50 % to 50 %, that stores 1 over a stored 0 by the same test, at the three CLK slews. A pulse narrower than its ramps turns at the height they meet |
+| data-pin energy and capacitance | each data pin toggled at every slew while CLK holds low and then high, with Q still |
+| leakage | supply current 16 and 32 us after a CLK edge stored Q, in every input state with both stored levels. The reads must agree within 3 %, since a stack's middle node charges for microseconds |
+
+Each constraint search runs in one ngspice session. It measures the settled CLK to Q, checks that the bracket's upper end passes and its lower end fails, moves the bracket at most four times, and halves it to 1 ps. The first grid point starts from a wide bracket, and every other one from 0.05 ns either side of what its finished neighbours foretell. A bracket that never holds the answer stops the run with the deck's name, and nothing is written.
+
+The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc. Only the cells in CHARACTERISED of the Makefile are characterised and get `--liberty`, and ebpcell/vlog.py fails when the Liberty lacks the cell. A sequential cell's model holds `reg IQ`, updated from next_state on the clock edge and cleared at once by clear, with `assign Q = IQ`. Its specify block has CLK to Q at the same point, and a `$setuphold` for each data pin with the larger of its two edges' requirements at 0.0966 ns of data and CLK slew.
 
 doc/comparison.rst sets ebp_xor2_1 and ebp_mux2_1 beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, and ebp_ser2_1 beside sg13g2_mux2_1 + sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1, each comparison simulated by the same decks in one run. `make compare` extracts the cells it needs and runs both, char.compare and char.compare_slice. The second runs the sizing benches of ebp_ser2_1 and benches/ser_energy.sp and ser_leakage.sp on the extracted netlists, and fails when signoff/pending disagrees with the targets that the slice misses.
 
@@ -120,10 +135,11 @@ doc/comparison.rst sets ebp_xor2_1 and ebp_mux2_1 beside the kit's sg13g2_xor2_1
 
 blocks/tour/ holds a structural block that places and routes every row cell of signoff/ebpcell.toml with ORFS on ihp-sg13g2, so that signoff's routed check sees our cells in a real block. `make check` builds it before it runs signoff.
 
-- blocks/tour/generate.py writes blocks/tour/tour.v from the configuration's cell list, four copies of each row cell in a chain of sg13g2_dfrbpq_1 flip-flops, each cell fed by the flops before it. signoff's rebuilt check holds the committed netlist equal to the generator's output.
+- blocks/tour/generate.py writes blocks/tour/tour.v from the configuration's cell list, four copies of each row cell in a chain of sg13g2_dfrbpq_1 flip-flops, each cell fed by the flops before it. A slice takes its CLK from the block's clock. signoff's rebuilt check holds the committed netlist equal to the generator's output.
+- The floorplan adds ebp_dh rows (ADDITIONAL_SITES = ebp_dh) beside the CoreSite rows, on the rows whose lower rail is VSS.
 - ORFS takes the netlist as already synthesised, with our LEF, GDS and Liberty of each corner (ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS). It runs in build/tour with detailed routing's seed fixed.
-- After detailed placement, blocks/tour/abut.tcl slides each row cell through empty sites until it touches a kit cell, since the placer leaves a site or more around most cells.
-- blocks/tour/placement.py then reads the routed DEF and fails unless each row cell sits in both row orientations and beside at least one kit cell that is no filler. Its report is build/tour/placement.txt.
+- After detailed placement, blocks/tour/abut.tcl slides each row cell through empty sites until it touches a kit cell, since the placer leaves a site or more around most cells. A neighbour is any cell whose rows overlap the moving cell's, and the slide is the smallest free gap over all of its rows. A slice that still touches no kit cell in one of its rows draws the nearest single-row kit cell of that row to its side.
+- blocks/tour/placement.py then reads the routed DEF and fails unless each row cell sits in both row orientations and beside at least one kit cell that is no filler. A slice must also stand on rows whose lower rail is VSS, with such a kit cell beside it in each of its two rows. Its report is build/tour/placement.txt.
 
 ## Benches
 
@@ -139,6 +155,8 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 | ser_clock.sp | CLK to Q for each edge of Q, CLK charge and Q late in each CLK low phase, beside sg13g2_dfrbpq_1, and sg13g2_mux2_1's delay for each pin and side state | none, read by the sizing of ebp_ser2_1 |
 | ser_timing.sp | one copy of ebp_ser2_1 for each setup or hold case, each at its own data-to-clock time | none, read by the sizing of ebp_ser2_1 |
 | ser_kit_timing.sp | the same cases for sg13g2_dfrbpq_1 on D | none, read by the sizing of ebp_ser2_1 |
+| ser_energy.sp | CLK energy per cycle of ebp_ser2_1, the kit pair and sg13g2_sdfrbpq_1 with the data held | none, read by char.compare_slice |
+| ser_leakage.sp | supply current of the same three in each input state, read 16 and 32 us after the edge that set it | none, read by char.compare_slice |
 | ser_race.sp | Q of ebp_ser2_1 off its stored rail, from D0 or S flipping in the middle of CLK's high phase through the CLK fall to the next rise, at CLK slews of 0.0186 and 2.5074 ns | slice_clock_race |
 | pt_path.sp | each edge's delay from a 0.0966 ns ramp through sg13g2_buf_1 and a diffusion input of ebp_xor2_1 or ebp_mux2_1 into four sg13g2_inv_1, beside OpenSTA's on the kit's Liberty and ours by benches/pt_path_error.py | pt_path_error |
 

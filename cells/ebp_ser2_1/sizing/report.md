@@ -135,5 +135,5 @@ The second finger costs 1.55 um of gate width, a second output finger in the lay
 - The kit pair's multiplexer drives 0.0234 pF, the point of the targets. Driving only an sg13g2_dfrbpq_1 D pin instead, in a copy of ser_clock.sp, its delays fell by 66 to 74 ps, which leaves our D0 and D1 falling paths 16 and 14 ps under the pair's rather than 82 and 80 ps.
 - The 10 % limit in the setup and hold search uses one settled CLK to Q per edge of Q, from ser_clock.sp with S = 0 and D0 moving, not each case's own. The bracket check runs every case at its settled end, where each one passed.
 - Everything here is at tt, 1.20 V, 25 C. The skewed CLK inverter widens the overlap of cn and cp at CLK's fall, when the master opens as the slave shuts. ser_clock.sp finds Q still at its rail late in each low phase at tt, but hold at the fast corner and this race there are not covered.
-- CLK internal energy per cycle, which the plan also compares with sg13g2_dfrbpq_1, is not measured by this tool.
+- CLK internal energy per cycle, which the plan also compares with sg13g2_dfrbpq_1, is not measured by this tool. The comparison in Comparison with the kit's cells measures it on the extracted cells.
 - The stages are greedy, so the pick depends on their order, and a grid value at its layout limit is as far as each stage could go.
