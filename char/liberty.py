@@ -184,11 +184,7 @@ def template(writer, kind, name, first, second=None, first_index=SLEWS, second_i
     writer.close()
 
 
-def cell_group(writer, definition, data, area):
-    cell = definition["cell"]
-    writer.open(f"cell ({cell})")
-    writer.attribute("area", number(area))
-    writer.attribute("cell_footprint", cell, True)
+def leakage_groups(writer, data):
     leakage = data["leakage"]
     writer.attribute("cell_leakage_power", number(sum(item["value"] for item in leakage) / len(leakage)))
     for item in leakage:
@@ -196,6 +192,14 @@ def cell_group(writer, definition, data, area):
         writer.attribute("value", number(item["value"]))
         writer.attribute("when", item["when"], True)
         writer.close()
+
+
+def cell_group(writer, definition, data, area):
+    cell = definition["cell"]
+    writer.open(f"cell ({cell})")
+    writer.attribute("area", number(area))
+    writer.attribute("cell_footprint", cell, True)
+    leakage_groups(writer, data)
     for output, function in definition["outputs"].items():
         writer.open(f"pin ({output})")
         writer.attribute("direction", "output")
@@ -280,13 +284,7 @@ def flop_group(writer, definition, data, area):
     writer.open(f"cell ({cell})")
     writer.attribute("area", number(area))
     writer.attribute("cell_footprint", cell, True)
-    leakage = data["leakage"]
-    writer.attribute("cell_leakage_power", number(sum(item["value"] for item in leakage) / len(leakage)))
-    for item in leakage:
-        writer.open("leakage_power ()")
-        writer.attribute("value", number(item["value"]))
-        writer.attribute("when", item["when"], True)
-        writer.close()
+    leakage_groups(writer, data)
     writer.open("ff (IQ,IQN)")
     writer.attribute("clocked_on", definition["ff"]["clocked_on"], True)
     writer.attribute("next_state", definition["ff"]["next_state"], True)

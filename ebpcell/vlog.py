@@ -15,20 +15,13 @@ class ModelError(ValueError):
     pass
 
 
-def delay(timing, name):
+def delay(timing, name, second_index=SPECIFY_LOAD):
+    """A table's value at the specify slew and load; a constraint takes the slew on both indexes."""
     groups = timing.children(name)
     if len(groups) != 1:
         raise reader.ReadError(f"timing of {timing.attributes.get('related_pin')} has {len(groups)} {name} tables")
     first, second, values = reader.table(groups[0])
-    return tables.lookup(first, second, values, SPECIFY_SLEW, SPECIFY_LOAD)
-
-
-def constraint(timing, name):
-    groups = timing.children(name)
-    if len(groups) != 1:
-        raise reader.ReadError(f"timing of {timing.attributes.get('related_pin')} has {len(groups)} {name} tables")
-    first, second, values = reader.table(groups[0])
-    return tables.lookup(first, second, values, SPECIFY_SLEW, SPECIFY_SLEW)
+    return tables.lookup(first, second, values, SPECIFY_SLEW, second_index)
 
 
 def flop_specify(definition, liberty):
@@ -50,7 +43,8 @@ def flop_specify(definition, liberty):
         for timing in cell.child("pin", pin).children("timing"):
             kind = timing.attributes.get("timing_type")
             if kind in ("setup_rising", "hold_rising"):
-                limits[kind] = max(constraint(timing, "rise_constraint"), constraint(timing, "fall_constraint"))
+                limits[kind] = max(delay(timing, "rise_constraint", SPECIFY_SLEW),
+                                    delay(timing, "fall_constraint", SPECIFY_SLEW))
         missing = [kind for kind in ("setup_rising", "hold_rising") if kind not in limits]
         if missing:
             raise reader.ReadError(f"{definition['cell']}: {pin} has no {' '.join(missing)}")

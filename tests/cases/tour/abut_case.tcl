@@ -1,4 +1,4 @@
-# The tour's floorplan with a few cells placed by hand, before blocks/tour/abut.tcl runs on them
+# The tour's floorplan with a few cells at fixed places, before blocks/tour/abut.tcl runs on them
 foreach lef $::env(CASE_LEFS) {
   read_lef $lef
 }
