@@ -56,7 +56,8 @@ def check_slew(slew, grid=CONSTRAINT_SLEWS):
 # CASES
 @dataclasses.dataclass(frozen=True)
 class Case:
-    """A data pin's edge in one side state of the other data pins, and the level that it stores."""
+    """A data pin's edge in one side state of the other data pins, and the level that the CLK edge
+    stores when the pin has made it in time. A hold stores the other level."""
     pin: str
     rises: bool
     state: State
@@ -140,10 +141,11 @@ class Timeline:
 
 
 def data_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
-    """For setup, the first CLK rise stores the level opposite to the case's, the pin takes its new
-    level tdata before the edge, and the edge must store it. For hold, the pin takes that level
-    while CLK is low and leaves it tdata after the edge. For keep, a hold with the case's level
-    stored by the first rise already, Q must keep it as the pin leaves."""
+    """For setup, the first CLK rise stores the level opposite to the case's, the pin makes the case's
+    edge tdata before the edge, and the edge must store the new level. For hold, the pin makes the
+    case's edge tdata after the edge, as Liberty's hold tables count it: it sits at the level before
+    that edge while CLK is low, and the edge must store what that level gives. For keep, a hold with
+    that level stored by the first rise already, Q must keep it as the pin moves."""
     clock = clock_pin(definition)
     store = 0.1 + STORE_RAMP / 2
     fall = store + STORE_RAMP + QUIET_NS
@@ -157,22 +159,25 @@ def data_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
     if evaluate(definition["ff"]["next_state"], dict(levels, **{case.pin: int(not case.rises)})) == case.stored:
         raise SequentialError(f"{definition['cell']}: case {case.name} stores {case.stored} at both levels")
     begin, finish = (0, vdd) if case.rises else (vdd, 0)
+    stored = case.stored
     if kind == "setup":
         points = [(0, begin), ("edge-tdata-dramp/2", begin), ("edge-tdata+dramp/2", finish)]
         settled = edge_time - early - data_ramp / 2
     elif kind == "hold":
-        points = [(0, begin), (early, begin), (early + data_ramp, finish), ("edge+tdata-dramp/2", finish),
-                  ("edge+tdata+dramp/2", begin)]
+        points = [(0, finish), (early, finish), (early + data_ramp, begin), ("edge+tdata-dramp/2", begin),
+                  ("edge+tdata+dramp/2", finish)]
         settled = stop - edge_time + data_ramp
+        stored = 1 - case.stored
     else:
-        points = [(0, finish), ("edge+tdata-dramp/2", finish), ("edge+tdata+dramp/2", begin)]
+        points = [(0, begin), ("edge+tdata-dramp/2", begin), ("edge+tdata+dramp/2", finish)]
         settled = stop - edge_time + data_ramp
+        stored = 1 - case.stored
     sources = [pwl(clock, clock.lower(), [(0, 0), (store - STORE_RAMP / 2, 0), (store + STORE_RAMP / 2, vdd),
                                           (fall - STORE_RAMP / 2, vdd), (fall + STORE_RAMP / 2, 0),
                                           (edge_time - clock_ramp / 2, 0), (edge_time + clock_ramp / 2, vdd)]),
                pwl(case.pin, case.pin.lower(), points)]
     sources += [f"V{pin} {pin.lower()} 0 {vdd if level else 0:g}" for pin, level in levels.items()]
-    return Timeline(sources, edge_time, stop, settled, case.stored, held=kind == "keep")
+    return Timeline(sources, edge_time, stop, settled, stored, held=kind == "keep")
 
 
 def pulse_timeline(definition, kind, clock_ramp, data_ramp, vdd, stored=1):
@@ -204,12 +209,13 @@ def pulse_timeline(definition, kind, clock_ramp, data_ramp, vdd, stored=1):
 
 
 # SEARCH DECK
-def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew, bracket, vdd, stored=1):
+def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew, bracket, vdd, stored=1, at=None):
     """One ngspice session that finds the least passing tdata of a setup, hold or pulse width.
 
     The session runs the capture once with time to spare for the settled CLK to Q, checks that the
     bracket's upper end passes and its lower end fails, widening it at most WIDENINGS times, and
-    halves it to RESOLUTION_NS. It prints search_failed = 1 if the bracket never held the answer."""
+    halves it to RESOLUTION_NS. It prints search_failed = 1 if the bracket never held the answer.
+    Given at, in ns, the session only tries that tdata and prints passes = 1 or 0."""
     clock = clock_pin(definition).lower()
     clock_ramp, data_ramp = ramp(check_slew(clock_slew)), ramp(check_slew(data_slew))
     if kind in ("setup", "hold", "keep"):
@@ -258,6 +264,10 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
                   'set delay = "$&settled"',
                   f"let check = {line.edge:.6g}e-9 + {after}{PUSH_OUT}*settled", 'set checkt = "$&check"',
                   "destroy all"]
+    if at is not None:
+        control = [".control", "set num_threads=1", f"set at = {at * 1e-9:.6e}",
+                   f"set tdatas = {line.settled * 1e-9:.6e}", *settle, *run("at"), 'echo "passes = $good"', ".endc"]
+        return "\n".join(lines + control + ["", ".end", ""]), ["passes"]
     low, high = bracket
     control = [".control", "set num_threads=1", f"set lo = {low * 1e-9:.6e}", f"set hi = {high * 1e-9:.6e}",
                f"set span = {(high - low) * 1e-9:.6e}", f"set tdatas = {line.settled * 1e-9:.6e}",
@@ -337,6 +347,64 @@ def bracket_from(kind, found, point):
     if centre is None:
         return FIRST_BRACKET[kind]
     return centre - BRACKET_NS, centre + BRACKET_NS
+
+
+# LARGEST OVER MEMBERS
+@dataclasses.dataclass(frozen=True)
+class Member:
+    """One search whose requirement a table takes if it is the largest of its group."""
+    kind: str
+    case: Case | None = None
+    stored: int = 1
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.case.name}" if self.case else f"{self.kind}_q{self.stored}"
+
+
+def group_requirements(groups, waves, make, first, run):
+    """The largest requirement of each group of members at each point.
+
+    At a point only one member of a group is searched, the one that was largest at the group's last
+    point. The others are tried once at its answer, and one that fails there is searched upwards from
+    it. A capture that passes at some tdata passes at every larger one, so a member that passes at
+    the answer needs no more. make(member, point, bracket, at) gives a job, first(member, found,
+    point) the bracket of a search, and run(jobs) their results in order."""
+    found = {key: {} for key in groups}
+    leader = {key: members[0] for key, members in groups.items()}
+    for wave in waves:
+        asks = [(key, point) for key in groups for point in wave]
+
+        # LEADING MEMBERS
+        jobs = [make(leader[key], point, first(leader[key], found[key], point), None) for key, point in asks]
+        answers = {}
+        for (key, point), result in zip(asks, run(jobs)):
+            answers[(key, point)] = {leader[key]: search_result(result.figures, f"deck {result.job.deck.name}")}
+
+        # THE OTHERS AT THE ANSWER
+        tries = [(key, point, member) for key, point in asks for member in groups[key] if member != leader[key]]
+        jobs = [make(member, point, None, answers[(key, point)][leader[key]]) for key, point, member in tries]
+        above = []
+        for (key, point, member), result in zip(tries, run(jobs)):
+            passes = result.figures["passes"]
+            if passes not in (0, 1):
+                raise SequentialError(f"deck {result.job.deck.name}: passes is {passes:g}, not 0 or 1")
+            if not passes:
+                above.append((key, point, member))
+
+        # SEARCHES ABOVE THE ANSWER
+        jobs = []
+        for key, point, member in above:
+            start = answers[(key, point)][leader[key]]
+            jobs.append(make(member, point, (start, start + 2 * BRACKET_NS), None))
+        for (key, point, member), result in zip(above, run(jobs)):
+            answers[(key, point)][member] = search_result(result.figures, f"deck {result.job.deck.name}")
+
+        for key, point in asks:
+            values = answers[(key, point)]
+            found[key][point] = largest(values.values())
+            leader[key] = max(values, key=values.get)
+    return found
 
 
 # CLOCK TO Q
@@ -663,51 +731,44 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
         capacitance[pin] = charges
 
     # CONSTRAINTS
-    found = {}
-    for wave in WAVES:
-        work = []
-        for kind in ("setup", "hold", "keep"):
-            for case in all_cases:
-                for point in wave:
-                    bracket = bracket_from(kind, found.get((kind, case), {}), point)
-                    data_slew, clock_slew = CONSTRAINT_SLEWS[point[0]], CONSTRAINT_SLEWS[point[1]]
-                    text, names = search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
-                                              bracket, vdd)
-                    tag = f"{cell}_{kind}_{case.name}_{point[0]}{point[1]}"
-                    work.append(((kind, case, point), job(folder, corner, netlist, tag, text, names)))
-        for (kind, case, point), result in zip([key for key, _ in work], run([item for _, item in work])):
-            found.setdefault((kind, case), {})[point] = search_result(result.figures, f"deck {result.job.deck.name}")
-    constraints = {}
-    for pin in data_pins(definition):
-        constraints[pin] = {}
-        for kind in ("setup", "hold"):
-            constraints[pin][kind] = {}
+    # A hold must be met whether Q changes at the edge or keeps its level.
+    kinds = {"setup": ("setup",), "hold": ("hold", "keep")}
+    groups = {}
+    for table, members in kinds.items():
+        for pin in data_pins(definition):
             for rises in (True, False):
-                # A hold must be met whether Q changes at the edge or keeps its level.
-                kinds = ("hold", "keep") if kind == "hold" else (kind,)
-                members = [found[(each, case)] for case in all_cases for each in kinds
-                           if case.pin == pin and case.rises == rises]
-                if not members:
-                    raise SequentialError(f"{cell}: no {kind} case of {pin} {'rising' if rises else 'falling'}")
-                constraints[pin][kind]["rise" if rises else "fall"] = [
-                    [largest(member[(row, column)] for member in members) for column in range(len(CONSTRAINT_SLEWS))]
-                    for row in range(len(CONSTRAINT_SLEWS))]
+                group = [Member(kind, case) for kind in members for case in all_cases
+                         if case.pin == pin and case.rises == rises]
+                if not group:
+                    raise SequentialError(f"{cell}: no {table} case of {pin} {'rising' if rises else 'falling'}")
+                groups[(table, pin, rises)] = group
+
+    def constraint_job(member, point, bracket, at):
+        data_slew, clock_slew = CONSTRAINT_SLEWS[point[0]], CONSTRAINT_SLEWS[point[1]]
+        text, names = search_deck(cell, cell_ports, definition, member.kind, member.case, data_slew, clock_slew,
+                                  bracket, vdd, at=at)
+        tag = f"{cell}_{member.name}_{point[0]}{point[1]}{'' if at is None else '_at'}"
+        return job(folder, corner, netlist, tag, text, names)
+
+    found = group_requirements(groups, WAVES, constraint_job,
+                               lambda member, done, point: bracket_from(member.kind, done, point), run)
+    constraints = {}
+    for (table, pin, rises), values in found.items():
+        constraints.setdefault(pin, {}).setdefault(table, {})["rise" if rises else "fall"] = [
+            [values[(row, column)] for column in range(len(CONSTRAINT_SLEWS))] for row in range(len(CONSTRAINT_SLEWS))]
 
     # PULSE WIDTHS
     # Each pulse must store either level over the other, and the longer requirement is kept.
-    work = []
-    for kind in ("high", "low"):
-        for index, slew in enumerate(CONSTRAINT_SLEWS):
-            for stored in (0, 1):
-                text, names = search_deck(cell, cell_ports, definition, kind, None, CONSTRAINT_SLEWS[0], slew,
-                                          pulse_bracket(ramp(slew)), vdd, stored)
-                work.append(((kind, index), job(folder, corner, netlist, f"{cell}_{kind}_{index}_q{stored}",
-                                                text, names)))
-    widths = {}
-    for key, result in zip([key for key, _ in work], run([item for _, item in work])):
-        widths.setdefault(key, []).append(search_result(result.figures, f"deck {result.job.deck.name}"))
-    pulse = {kind: [largest(widths[(kind, index)]) for index in range(len(CONSTRAINT_SLEWS))]
-             for kind in ("high", "low")}
+    def pulse_job(member, point, bracket, at):
+        text, names = search_deck(cell, cell_ports, definition, member.kind, None, CONSTRAINT_SLEWS[0],
+                                  CONSTRAINT_SLEWS[point], bracket, vdd, member.stored, at=at)
+        tag = f"{cell}_{member.name}_{point}{'' if at is None else '_at'}"
+        return job(folder, corner, netlist, tag, text, names)
+
+    widths = group_requirements({kind: [Member(kind, stored=stored) for stored in (1, 0)] for kind in ("high", "low")},
+                                [tuple(range(len(CONSTRAINT_SLEWS)))], pulse_job,
+                                lambda member, done, point: pulse_bracket(ramp(CONSTRAINT_SLEWS[point])), run)
+    pulse = {kind: [widths[kind][index] for index in range(len(CONSTRAINT_SLEWS))] for kind in ("high", "low")}
 
     record = {"cell": cell, "sequential": True, "clock": clock, "output": output, "clock_to_q": tables,
               "passive": passive, "capacitance": capacitance, "leakage": leakage, "constraints": constraints,

@@ -95,7 +95,7 @@ We keep here each finding of the design review of the first plan, of its second 
      - constraint characterisation took about 140 CPU-minutes on 4 x 4 grids with 10-step searches at 3 corners
      - high
      - 3 x 3 grids on the kit's constraint points 0.0186, 0.51636 and 2.5074 ns, each search bracketed from the neighbouring point, and a budget of 40 CPU-minutes for the first release, measured on the first slice
-     - .ci/run prints the characterisation's CPU minutes per corner and each cell's ngspice share. ebp_ser2_1 alone took 32.4 to 33.4 ngspice CPU-minutes per corner, so the budget is missed and stands in signoff/pending (plan:budget:characterisation)
+     - .ci/run prints the characterisation's CPU minutes per corner and each cell's ngspice share. Only one case of each table is searched at a grid point and the others are tried once at its answer, and every ngspice run has one thread. ebp_ser2_1 alone then took 18.3 to 18.5 ngspice CPU-minutes per corner, so the budget is still missed and stands in signoff/pending (plan:budget:characterisation)
    * - T4
      - at 15 and 16 sites the slices save 6.7 to 10.7 % of the proof block's cell area, short of its 15 % target
      - medium
@@ -105,7 +105,7 @@ We keep here each finding of the design review of the first plan, of its second 
      - B of ebp_xdfrbpq_1 and S of ebp_ser2_1 entered on diffusion. STA holds such a pin static, so the delay that its driver added to the other inputs' paths went unseen
      - medium
      - every slice pin drives gates only, with inverters on D0, D1 and S of ebp_ser2_1 and two inverters on B of ebp_xdfrbpq_1
-     - signoff's lvs of ebp_ser2_1 against its schematic, which has inverters on S, D0 and D1, and signoff's arcs on every pin of its Liberty, which pass but for two hold points at the fast corner (signoff/pending ebpcell:arcs:ebp_ser2_1/fast_1p32V_m40C/hold/\*)
+     - signoff's lvs of ebp_ser2_1 against its schematic, which has inverters on S, D0 and D1, and signoff's arcs on every pin of its Liberty
    * - U1
      - a Metal2 jumper across the VDD rail of a double-height cell is shorted to VDD wherever a TopMetal1 strap crosses that rail. The platform's via stack there has a Metal2 pad over the strap's width and 0.145 um either side of the rail, and a stand-in placed at x = 66.72 um in the tour's core put its jumper at 69.50 to 69.70 um, inside the pad at 68.72 to 70.56 um. Placement, pdngen, detailed routing and check_drc reported nothing, because both shapes are fixed
      - high

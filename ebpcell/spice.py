@@ -168,7 +168,9 @@ class Runner:
         for number in range(workers):
             place = Path(folder) / f"worker{number}"
             place.mkdir(parents=True, exist_ok=True)
-            shutil.copy(spiceinit, place / ".spiceinit")
+            # ngspice's own spinit sets two OpenMP threads, whose spinning costs about half again
+            # the CPU of one thread, and OMP_NUM_THREADS does not override it.
+            (place / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
             self.folders.put(place)
         self.environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
 

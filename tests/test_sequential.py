@@ -71,16 +71,18 @@ def test_missing_or_garbled_search_output_fails(text, message):
 
 
 # SEARCHES IN NGSPICE
-def search(tmp_path, bracket, widenings=sequential.WIDENINGS, monkeypatch=None):
+def search(tmp_path, bracket, widenings=sequential.WIDENINGS, monkeypatch=None, at=None):
     if monkeypatch is not None:
         monkeypatch.setattr(sequential, "WIDENINGS", widenings)
     ports = decks.ports(SCHEMATIC, "ebp_ser2_1")
     text, names = sequential.search_deck("ebp_ser2_1", ports, SERIALISER, "setup", case("D0", True, D1=0, S=0),
-                                         0.0186, 0.0186, bracket, 1.2)
+                                         0.0186, 0.0186, bracket, 1.2, at=at)
     deck = tmp_path / "setup.sp"
     deck.write_text(text)
     runner = spice.Runner(tmp_path / "runs", workers=1)
     result = runner.run([spice.Job(deck, TYPICAL, (str(SCHEMATIC),), tuple(names), tag="setup")])[0]
+    if at is not None:
+        return result.figures["passes"]
     return sequential.search_result(result.figures, "deck setup.sp")
 
 
@@ -89,6 +91,8 @@ def test_setup_search_fails_when_capture_fails_just_past_its_bracket(tmp_path, m
     assert 0.05 < found < 0.3
     with pytest.raises(sequential.SequentialError, match="did not hold the answer"):
         search(tmp_path, (found - 0.05, found - 0.002), widenings=0, monkeypatch=monkeypatch)
+    assert search(tmp_path, None, at=found + 0.003) == 1
+    assert search(tmp_path, None, at=found - 0.003) == 0
 
 
 # AGAINST SIMULATIONS WRITTEN APART
@@ -121,6 +125,17 @@ def test_setup_agrees_with_a_sweep_of_the_data_time(tmp_path):
     found = run_case(tmp_path, "setup_sweep.sp", {"SETUP_NS": f"{setup:.6f}"}, ["early_ok", "late_ok"])
     assert found["early_ok"] == 1, f"D0 rising {setup * 1.2:.4f} ns before CLK does not capture in time"
     assert found["late_ok"] == 0, f"D0 rising {setup * 0.8:.4f} ns before CLK still captures in time"
+
+
+def test_hold_agrees_with_runs_either_side_of_it(tmp_path):
+    # At a slow CLK and fast data the two edges' holds lie far apart, so a swapped edge fails here.
+    rise = table_value("D0", "hold_rising", "rise_constraint", 0, 2)
+    fall = table_value("D0", "hold_rising", "fall_constraint", 0, 2)
+    found = run_case(tmp_path, "hold_sweep.sp", {"HOLD_RISE_NS": f"{rise:.6f}", "HOLD_FALL_NS": f"{fall:.6f}"},
+                     ["rise_after_ok", "rise_before_ok", "fall_after_ok", "fall_before_ok"])
+    for edge, value in (("rise", rise), ("fall", fall)):
+        assert found[f"{edge}_after_ok"] == 1, f"D0 {edge} {value + 0.02:.4f} ns after CLK disturbs the cell"
+        assert found[f"{edge}_before_ok"] == 0, f"D0 {edge} {value - 0.02:.4f} ns after CLK still leaves it right"
 
 
 def test_clock_to_q_agrees_with_a_second_simulation(tmp_path):
@@ -159,3 +174,90 @@ def test_bracket_follows_the_slope_along_an_index():
 
 def test_first_point_takes_the_first_bracket():
     assert sequential.bracket_from("hold", {}, (0, 0)) == sequential.FIRST_BRACKET["hold"]
+
+
+# LARGEST OVER MEMBERS
+class Simulated:
+    """Requirements per member and point, answered as a search or a try at one tdata would answer."""
+
+    def __init__(self, needs, fail=()):
+        self.needs, self.fail, self.searched, self.tried = needs, fail, [], []
+
+    def make(self, member, point, bracket, at):
+        return (member, point, bracket, at)
+
+    def run(self, jobs):
+        results = []
+        for member, point, bracket, at in jobs:
+            need = self.needs[(member.name, point)]
+            deck = type("Deck", (), {"name": f"{member.name}_{point}.sp"})()
+            if at is None:
+                self.searched.append((member.name, point))
+                failed = (member.name, point) in self.fail
+                figures = {"result": 0.0 if failed else need * 1e-9, "search_failed": float(failed)}
+            else:
+                self.tried.append((member.name, point))
+                figures = {"passes": 1.0 if at >= need else 0.0}
+            results.append(type("Result", (), {"figures": figures, "job": type("Job", (), {"deck": deck})()})())
+        return results
+
+
+def pulse_members():
+    return {"high": [sequential.Member("high", stored=1), sequential.Member("high", stored=0)]}
+
+
+@pytest.mark.parametrize("first, second", [(0.120, 0.135), (0.135, 0.120)])
+def test_group_takes_its_largest_member_in_either_order(first, second):
+    simulated = Simulated({("high_q1", 0): first, ("high_q0", 0): second,
+                           ("high_q1", 1): first + 0.1, ("high_q0", 1): second + 0.1})
+    found = sequential.group_requirements(pulse_members(), [(0,), (1,)], simulated.make,
+                                          lambda member, done, point: (0.0, 0.5), simulated.run)
+    assert found["high"] == {0: pytest.approx(0.135), 1: pytest.approx(0.235)}
+    # The larger member leads at the second point, so only a follower that needs more is searched twice.
+    assert simulated.searched[-1] == ("high_q1" if first > second else "high_q0", 1)
+    assert len(simulated.searched) == (2 if first > second else 3)
+
+
+def test_member_just_over_the_answer_is_searched():
+    simulated = Simulated({("high_q1", 0): 0.120, ("high_q0", 0): 0.1201})
+    found = sequential.group_requirements(pulse_members(), [(0,)], simulated.make,
+                                          lambda member, done, point: (0.0, 0.5), simulated.run)
+    assert found["high"][0] == pytest.approx(0.1201)
+    assert ("high_q0", 0) in simulated.searched
+
+
+def test_follower_search_that_never_held_its_answer_fails():
+    simulated = Simulated({("high_q1", 0): 0.120, ("high_q0", 0): 0.135}, fail={("high_q0", 0)})
+    with pytest.raises(sequential.SequentialError, match="did not hold the answer"):
+        sequential.group_requirements(pulse_members(), [(0,)], simulated.make,
+                                      lambda member, done, point: (0.0, 0.5), simulated.run)
+
+
+def test_garbled_try_fails():
+    simulated = Simulated({("high_q1", 0): 0.120, ("high_q0", 0): 0.100})
+    original = simulated.run
+
+    def garbled(jobs):
+        results = original(jobs)
+        for result in results:
+            if "passes" in result.figures:
+                result.figures["passes"] = 0.5
+        return results
+
+    with pytest.raises(sequential.SequentialError, match="not 0 or 1"):
+        sequential.group_requirements(pulse_members(), [(0,)], simulated.make,
+                                      lambda member, done, point: (0.0, 0.5), garbled)
+
+
+# HOLD SENSE
+@pytest.mark.parametrize("rises", [True, False])
+def test_hold_case_makes_its_edge_after_the_clock(rises):
+    item = case("D0", rises, D1=1 - int(rises), S=0)
+    for kind in ("hold", "keep"):
+        line = sequential.data_timeline(SERIALISER, kind, item, 0.03, 0.03, 1.2)
+        source = next(text for text in line.sources if text.startswith("VD0 "))
+        words = source.split("PWL(")[1].rstrip(")").split()
+        times, levels = words[0::2], words[1::2]
+        assert levels[-2:] == (["0", "1.2"] if rises else ["1.2", "0"])
+        assert times[-1] == "{edge+tdata+dramp/2}"
+        assert line.stored == 1 - item.stored

@@ -84,6 +84,15 @@ def test_body_drops_title_kit_include_and_end():
     assert "VDD vpwr 0 {vdd}" in text
 
 
+def test_every_worker_runs_one_thread(fake_ngspice, tmp_path):
+    fake_ngspice("good.out")
+    places = list((tmp_path / "runs").iterdir())
+    assert places
+    for place in places:
+        lines = (place / ".spiceinit").read_text().splitlines()
+        assert lines[-1] == "set num_threads=1"
+
+
 def test_workers_are_capped(fake_ngspice, tmp_path):
     fake_ngspice("good.out")
     with pytest.raises(spice.SpiceError, match="workers is 1 to 4"):

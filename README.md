@@ -120,12 +120,14 @@ char/sequential.py characterises a cell with an [ff] table on the same extracted
 | --- | --- |
 | CLK to Q | 7 x 7 on CLK slew and load. For each CLK slew one transient stores 1, stores 0 and then keeps 0, with the data set in a quiet slot before each storing rise |
 | internal energy | Q's from the storing rises, CLK's from the rise that keeps Q and from the falls, as for the combinational cells |
-| setup, hold | 3 x 3 on 0.0186, 0.51636 and 2.5074 ns of data and CLK slew, into 0.0234 pF. Setup is the smallest data-to-clock time, 50 % to 50 %, at which Q has crossed 50 % by 1.1 times the settled CLK to Q and ends within 0.1 VDD of its rail. Hold is the smallest time after the edge at which the data may leave again. Each data pin's edge is taken in every side state of the other data pins that moves the next state, and the largest requirement is kept |
-| min_pulse_width | the narrowest CLK high or low pulse, 50 % to 50 %, that stores 1 over a stored 0 by the same test, at the three CLK slews. A pulse narrower than its ramps turns at the height they meet |
+| setup, hold | 3 x 3 on 0.0186, 0.51636 and 2.5074 ns of data and CLK slew, into 0.0234 pF. Setup is the smallest data-to-clock time, 50 % to 50 %, at which Q has crossed 50 % by 1.1 times the settled CLK to Q and ends within 0.1 VDD of its rail. Hold is the smallest time from the edge to a data edge at which the edge still stores the level before it, with Q changing at the edge and with Q at that level already. As in Liberty, the rise table of a hold is for data that rises after CLK. Each data pin's edge is taken in every side state of the other data pins that moves the next state, and the largest requirement is kept |
+| min_pulse_width | the narrowest CLK high or low pulse, 50 % to 50 %, that stores either level over the other by the same test, the longer of the two, at the three CLK slews. A pulse narrower than its ramps turns at the height they meet |
 | data-pin energy and capacitance | each data pin toggled at every slew while CLK holds low and then high, with Q still |
 | leakage | supply current 16 and 32 us after a CLK edge stored Q, in every input state with both stored levels. The reads must agree within 3 %, since a stack's middle node charges for microseconds |
 
 Each constraint search runs in one ngspice session. It measures the settled CLK to Q, checks that the bracket's upper end passes and its lower end fails, moves the bracket at most four times, and halves it to 1 ps. The first grid point starts from a wide bracket, and every other one from 0.05 ns either side of what its finished neighbours foretell. A bracket that never holds the answer stops the run with the deck's name, and nothing is written.
+
+Cases that share a table, its side states and for hold both Q changing and Q kept, are not all searched. At each grid point one is searched, the one with the largest requirement at the last point, and each other case runs once at its answer. A case that fails there is searched from that answer upwards, so the table keeps the largest requirement of all, as a search of each would give. The two stored levels of a pulse width are taken the same way.
 
 The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc. Only the cells in CHARACTERISED of the Makefile are characterised and get `--liberty`, and ebpcell/vlog.py fails when the Liberty lacks the cell. A sequential cell's model holds `reg IQ`, updated from next_state on the clock edge and cleared at once by clear, with `assign Q = IQ`. Its specify block has CLK to Q at the same point, and a `$setuphold` for each data pin with the larger of its two edges' requirements at 0.0966 ns of data and CLK slew.
 
