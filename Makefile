@@ -3,7 +3,7 @@ FLOW_HOME ?= /opt/orfs/flow
 SIGNOFF ?= signoff
 export PDK_ROOT
 
-CELLS := ebp_xor2_1 ebp_mux2_1 ebp_ser2_1
+CELLS := ebp_xor2_1 ebp_mux2_1 ebp_ser2_1 ebp_xdfrbpq_1
 # Cells with a Liberty, whose models take their specify delays from it
 CHARACTERISED := ebp_xor2_1 ebp_mux2_1 ebp_ser2_1
 BENCH_KIT_CELLS := sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1 sg13g2_buf_1

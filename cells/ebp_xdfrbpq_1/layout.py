@@ -1,0 +1,344 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "pcells"))
+
+from ebp import plan  # noqa: E402
+from ebp.cell import ENDCAP, CellBuilder  # noqa: E402
+from ebp.frame import (CONT, LANE, LEVEL1, LEVEL2, LEVEL3, POLY_MID, ROW_HEIGHT,  # noqa: E402
+                       TRACK_HIGH, TRACK_LOW)
+from ebp.rules import RULES as R  # noqa: E402
+
+# SIZES, in um, as the schematic gives them. A width over the nMOS row (the slave's NAND2) is
+# drawn as two fingers of half the width.
+LENGTH = 0.13
+INPUT = {  # the A, B and B' inverters
+    "A": {"wn": 0.30, "wp": 0.30},
+    "B": {"wn": 0.30, "wp": 0.30},
+    "BB": {"wn": 0.30, "wp": 0.30},
+}
+XNOR = {"wn": 0.30, "wp": 0.30}  # both tg_pair
+CLOCK = {"CLK.n": 0.50, "CLK.p": 0.30, "G.n": 0.30, "G.p": 0.64}
+MASTER = {"T.n": 0.30, "T.p": 0.30, "I.n": 0.58, "I.p": 0.64,
+          "F.n": 0.30, "F.p": 0.30, "B.n": 0.30, "B.p": 0.30, "R.n": 0.30, "R.p": 0.30}
+SLAVE = {"T.n": 0.58, "T.p": 0.64, "SI.n": 0.80, "SI.p": 0.80, "SR.n": 0.80, "SR.p": 0.30,
+         "F.n": 0.30, "F.p": 0.30, "B.n": 0.30, "B.p": 0.30}
+OUTPUT = {"wn": 0.58, "wp": 0.97}
+
+ORIGIN = 0.12
+# A gate contact beside a riser moves this far from it, within the next column's Gat.b.
+RISER_SHIFT = 0.1
+# A contact beside a column 0.31 um away moves this far from it.
+COLUMN_SHIFT = 0.085
+HALF = CONT / 2
+PAD = R.Cnt_d
+PITCH = HALF + R.M1_b + HALF
+POLY_HALF = R.Gat_a / 2
+# A contact with its Metal1 endcaps left and right reaches this far from its centre.
+WIDE = HALF + ENDCAP
+# GatPoly lanes under the VDD rail, one above the other: the lower one stays clear of the ntap,
+# the upper one cuts it.
+LANE_D0 = TRACK_HIGH[1] + PAD - R.Gat_a
+LANE_D1 = LANE_D0 + R.Gat_a + R.Gat_b
+BAND = ROW_HEIGHT - POLY_HALF
+
+
+def w(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def half(value):
+    return round(value / 2 / R.grid) * R.grid
+
+
+def clear_of(activ_edge):
+    """Centre of a GatPoly line that keeps Gat.d from an Activ edge to its left."""
+    return activ_edge + R.Gat_d + POLY_HALF
+
+
+def master_rows(fb, br):
+    """The master latch as one chain: its TG, the clocked device of the feedback NAND2, the NAND2's
+    mb and RESET_B devices. The pMOS of mb and RESET_B are in parallel, so mfq is mfp again."""
+    m = MASTER
+    return {"n": f"x T.n:{w(m['T.n'])} ma F.n:{w(m['F.n'])} ~{w(fb)} B:{w(m['B.n'])} ~{w(br)} R:{w(m['R.n'])} VSS",
+            "p": f"x T.p:{w(m['T.p'])} ma F.p:{w(m['F.p'])} mfp B:{w(m['B.p'])} VDD R:{w(m['R.p'])} mfq"}
+
+
+def slave_rows():
+    """The slave latch, its forward NAND2 in two fingers, and the output inverter, as one chain."""
+    s, o = SLAVE, OUTPUT
+    sin, srn, sip, srp = half(s["SI.n"]), half(s["SR.n"]), half(s["SI.p"]), half(s["SR.p"])
+    return {"n": f"mb T.n:{w(s['T.n'])} sa F.n:{w(s['F.n'])} ~0.35 B:{w(s['B.n'])} VSS SR1:{w(srn)} srn "
+                 f"SI1:{w(sin)} sb SI2:{w(sin)} srn2 SR2:{w(srn)} VSS0 Q:{w(o['wn'])} Qy",
+            "p": f"mb T.p:{w(s['T.p'])} sa F.p:{w(s['F.p'])} ~0.35 B:{w(s['B.p'])} VDD SR1:{w(srp)} sb "
+                 f"SI1:{w(sip)} VDD2 SI2:{w(sip)} sb2 SR2:{w(srp)} VDD0 Q:{w(o['wp'])} Qy"}
+
+
+def clock_rows():
+    c = CLOCK
+    return {"n": f"cp G:{w(c['G.n'])} VSS CLK:{w(c['CLK.n'])} cn",
+            "p": f"cp G:{w(c['G.p'])} VDD CLK:{w(c['CLK.p'])} cn"}
+
+
+def build():
+    cell = CellBuilder("ebp_xdfrbpq_1", rows=2)
+    up = cell.upper
+    l = LENGTH
+    top = cell.height
+
+    # B AND A INVERTERS, SHARING THEIR RAIL DIFFUSION
+    # The B inverter is mirrored, so that bn leaves at the cell's side and an meets the TGs.
+    inverter = plan("inverter", l=l, **INPUT["B"]).terminals
+    bn_x = ORIGIN + plan("inverter", l=l, **INPUT["B"]).extent()[1] - inverter["Y.n"].x
+    first = cell.place("inverter", bn_x + inverter["Y.n"].x, mirror_axis=0.0, l=l, **INPUT["B"])
+    e = first.terminals
+    a_local = plan("inverter", l=l, **INPUT["A"]).terminals
+    select = cell.place("inverter", e["VSS"].x - a_local["VSS"].x, l=l, **INPUT["A"])
+    s = select.terminals
+    cell.to_rail(e["VSS"], endcap="horizontal")
+    cell.to_rail(e["VDD"], endcap="horizontal")
+    cell.join(s["Y.n"], s["Y.p"])
+    sn_contact = s["A"].x1 + R.Gat_b + PAD + HALF
+    sn_y = POLY_MID + POLY_HALF - HALF
+
+    # TRANSMISSION GATES
+    wall = max(sn_contact + PITCH, select.extent()[1] + R.Act_b + R.Cnt_c + HALF)
+    tg0 = cell.place("tg_pair", wall - (R.Cnt_c + HALF), l=l, **XNOR)
+    g0 = tg0.terminals
+    local = plan("tg_pair", l=l, **XNOR).terminals
+    tg1 = cell.place("tg_pair", g0["B.n"].x + local["B.n"].x, mirror_axis=0.0, l=l, **XNOR)
+    g1 = tg1.terminals
+    a0, a1 = g0["A.n"].x, g1["A.n"].x
+
+    # INPUT A
+    high = a0 + PITCH
+    low = a1 - PITCH
+    cell.gate_contact(g0["CB"], "L3", x=high)
+    cell.gate_contact(g1["C"], "L1", x=low)
+    cell.riser(high, LEVEL1, LEVEL3 + CONT)
+    cell.level_wire("L1", high - HALF, low)
+    line = LEVEL3 + HALF - POLY_HALF
+    cell.poly(s["A"].x0, line, high + HALF + PAD, line + R.Gat_a)
+    cell.pin("A", high - HALF, LEVEL1, high + HALF, LEVEL3 + CONT)
+
+    # INVERSE AN
+    cell.poly_contact(sn_contact, sn_y)
+    cell.wiring.metal(s["Y.n"].x - HALF, sn_y, sn_contact, sn_y + CONT)
+    c1, c2 = g0["C"], g1["CB"]
+    cell.poly(c1.x0, c1.y1, c1.x1, POLY_MID + R.Gat_a)
+    cell.poly(sn_contact - HALF - PAD, POLY_MID, c2.x1, POLY_MID + R.Gat_a)
+    cell.poly(c2.x0, POLY_MID, c2.x1, c2.y0)
+
+    # INPUT B, a bar at L1 across the shared rail diffusion
+    bar = (e["Y.n"].x + HALF + R.M1_b, s["Y.n"].x - HALF - R.M1_b)
+    cell.gate_contact(e["A"], "L1", x=e["A"].x + RISER_SHIFT)
+    cell.wiring.metal(bar[0], LEVEL1 - ENDCAP, bar[1], LEVEL1 + CONT + ENDCAP)
+    cell.pin("B", bar[0], LEVEL1 - ENDCAP, bar[1], LEVEL1 + CONT + ENDCAP)
+
+    # BN: a contact above its riser at the cell's side, a lane clear of the ntap to the first TG,
+    # and a column up across the VDD rail into the gate of the B' inverter.
+    cell.riser(bn_x, e["Y.n"].y - ENDCAP, TRACK_HIGH[1])
+    cell.poly_contact(bn_x, TRACK_HIGH[0], endcap="horizontal")
+    cell.poly(bn_x - POLY_HALF, LANE_D0, a0 + POLY_HALF, LANE_D0 + R.Gat_a)
+    cell.riser(a0, g0["A.n"].y - ENDCAP, TRACK_HIGH[1])
+    cell.poly_contact(a0, TRACK_HIGH[0], endcap="horizontal")
+
+    # B' INVERTER, in the upper row at the cell's side
+    bb_inv = up.place("inverter", ORIGIN, l=l, **INPUT["BB"])
+    f = bb_inv.terminals
+    up.to_rail(f["VSS"])
+    up.to_rail(f["VDD"])
+    cell.poly(bn_x - POLY_HALF, TRACK_HIGH[0] + CONT, bn_x + POLY_HALF, BAND + R.Gat_a)
+    cell.band(bn_x - POLY_HALF, f["A"].x1)
+    cell.cross(f["A"].x0, f["A"].x1, BAND, f["A"].y1)
+
+    # BB, from the B' inverter's output down along the lane under the VDD rail to beside TG1's end
+    # (the landing), so that the TGs' node x keeps both tracks.
+    bb_x = f["A"].x1 + R.Gat_b + PAD + HALF
+    up.riser(f["Y.n"].x, f["Y.n"].y - ENDCAP, TRACK_HIGH[1])
+    up.track("high", f["Y.n"].x - HALF, bb_x + WIDE)
+    up.poly_contact(bb_x, TRACK_HIGH[0], endcap="horizontal")
+    cell.join(g1["A.n"], g1["A.p"])
+    d1_x = clear_of(a1 + HALF + R.Cnt_c)
+    cell.poly_contact(d1_x, "L2")
+    cell.wiring.metal(a1, LEVEL2 - ENDCAP, d1_x, LEVEL2 + CONT + ENDCAP)
+    cell.band(bb_x - POLY_HALF, d1_x + POLY_HALF, y=LANE_D1)
+    cell.poly(d1_x - POLY_HALF, LEVEL2, d1_x + POLY_HALF, LANE_D1 + R.Gat_a)
+    cell.shared.box("GatPoly", bb_x - POLY_HALF, LANE_D1, bb_x + POLY_HALF, top - TRACK_HIGH[0])
+
+    # NODE X, TO THE MASTER ON THE UPPER TRACK
+    # x's lower track ends at a riser right of bb's landing, and only its upper track goes on,
+    # so that the lower track stays free for RESET_B.
+    m = g0["B.n"].x
+    cell.diff_riser(g0["B.n"], TRACK_LOW[0], endcap="horizontal")
+    cell.diff_riser(g0["B.p"], TRACK_HIGH[1], endcap="horizontal")
+    riser_x = d1_x + HALF + R.M1_b + HALF
+    cell.track("low", m - HALF, riser_x + HALF)
+    cell.riser(riser_x, TRACK_LOW[0], TRACK_HIGH[1])
+
+    # LATCH POSITIONS
+    # The slave stands over the master with its F over the master's T and its T over the master's
+    # F. Its SR1 column comes down across the VDD rail to RESET_B's contact on the lower track,
+    # right of x's riser; cp's column stands right of it, clear of the master's x end.
+    slave_plan = plan("chain", l=l, **slave_rows())
+    v_local = slave_plan.terminals
+    sr1_back = v_local["SR1"].x - v_local["F.n"].x
+    probe = plan("chain", l=l, **master_rows(R.Gat_b, R.Gat_b))
+    x_end = probe.terminals["T.n"].x - probe.extent()[0]
+    # RESET_B's pad clears x's riser, and cp's lane clears RESET_B's pad.
+    reset_least = riser_x + HALF + R.M1_b + WIDE
+    lane_gap = HALF + PAD + R.Gat_b + POLY_HALF
+    column_gap = POLY_HALF + R.Gat_d + x_end
+    x_t = max(reset_least + sr1_back, reset_least + lane_gap + column_gap)
+    # the slave's left end stays clear of the B' inverter
+    slave_left = x_t - (v_local["F.n"].x - slave_plan.extent()[0])
+    x_t += max(0.0, bb_inv.extent()[1] + R.Act_b - slave_left)
+    reset_x = x_t - sr1_back
+    cp_x = x_t - column_gap
+    if cp_x < reset_x + lane_gap - 1e-9:
+        raise ValueError("cp's column does not fit between RESET_B's and the master")
+
+    # The master's B column comes up beside the slave's mb end (mb's join), and RESET_B's pad on
+    # the master's R sits between B and the VSS riser.
+    mb_back = v_local["F.n"].x - v_local["mb.n"].x
+    join_x = clear_of(x_t + mb_back + HALF + R.Cnt_c)
+    f_from_t = probe.terminals["F.n"].x - probe.terminals["T.n"].x
+    fb = round(join_x - (x_t + f_from_t) - l, 3)
+    r_back = (POLY_HALF + R.Cnt_f + HALF) - (HALF + R.M1_b + WIDE)
+    br = round(POLY_HALF + R.Gat_b + PAD + HALF - r_back - l, 3)
+    rows = master_rows(fb, br)
+
+    # MASTER LATCH
+    m_plan = plan("chain", l=l, **rows)
+    master = cell.place("chain", x_t - m_plan.terminals["T.n"].x, l=l, **rows)
+    t = master.terminals
+    x_f = t["F.n"].x
+    cell.track("high", m - HALF, t["x.n"].x + HALF)
+    cell.riser(t["x.n"].x, t["x.n"].y - ENDCAP, TRACK_HIGH[1])
+    cell.to_rail(t["VSS.n"])
+    cell.to_rail(t["VDD.p"], endcap="horizontal")
+    cell.join(t["ma.n"], t["ma.p"])
+
+    # Master clocks: cn from T's nMOS to F's pMOS under the ma riser; cp from F's nMOS along the
+    # lane by the lower VSS rail to a column that rises into the VDD rail and runs to T's pMOS.
+    cell.jog(t["T.n"], t["F.p"])
+    cell.to_lane(t["F.n"])
+    cell.lane(cp_x - POLY_HALF, t["F.n"].x1)
+    cell.poly(cp_x - POLY_HALF, LANE[0], cp_x + POLY_HALF, ROW_HEIGHT)
+    cell.band(cp_x - POLY_HALF, x_t + POLY_HALF)
+
+    # mfq is mfp again: both ends come down to L3.
+    for name in ("mfp.p", "mfq.p"):
+        cell.diff_riser(t[name], LEVEL3)
+    cell.level_wire("L3", t["mfp.p"].x - HALF, t["mfq.p"].x + HALF)
+
+    # RESET_B: the lower track from the SR1 column to a contact on the master's R
+    r_contact = t["VSS.n"].x - HALF - R.M1_b - WIDE
+    cell.track_contact(t["R"], "low", x=r_contact)
+    cell.poly_contact(reset_x, TRACK_LOW[0], endcap="horizontal")
+    cell.track("low", reset_x - WIDE, r_contact + WIDE)
+    cell.pin("RESET_B", reset_x - WIDE, TRACK_LOW[0], r_contact + WIDE, TRACK_LOW[1])
+
+    # MASTER INVERTER, after the latch: ma comes in at L2, mb goes back to B at L1.
+    mi_local = plan("inverter", l=l, wn=MASTER["I.n"], wp=MASTER["I.p"])
+    mi_x = master.extent()[1] + R.Act_b - mi_local.extent()[0]
+    mi = cell.place("inverter", mi_x, l=l, wn=MASTER["I.n"], wp=MASTER["I.p"])
+    i = mi.terminals
+    cell.to_rail(i["VSS"], endcap="horizontal")
+    cell.to_rail(i["VDD"], endcap="horizontal")
+    cell.join(i["Y.n"], i["Y.p"])
+    ma_contact = cell.gate_contact(i["A"], "L2", x=i["A"].x - RISER_SHIFT)
+    cell.level_wire("L2", t["ma.n"].x - HALF, ma_contact)
+    cell.gate_contact(t["B"], "L1", x=t["B"].x)
+    cell.level_wire("L1", t["B"].x, i["Y.n"].x + HALF)
+
+    # SLAVE LATCH
+    slave = up.place("chain", x_f + v_local["T.n"].x, mirror_axis=0.0, l=l, **slave_rows())
+    v = slave.terminals
+    up.to_rail(v["VSS.n"])
+    up.to_rail(v["VDD.p"], endcap="horizontal")
+    up.to_rail(v["VSS0.n"], endcap="horizontal")
+    up.to_rail(v["VDD0.p"], endcap="horizontal")
+    up.to_rail(v["VDD2.p"], endcap="horizontal")
+    cell.cross(t["T.p"].x0, t["T.p"].x1, t["T.p"].y1, v["F.p"].y1)
+    cell.cross(t["F.p"].x0, t["F.p"].x1, t["F.p"].y1, v["T.p"].y1)
+    up.join(v["sa.n"], v["sa.p"])
+
+    # sa to both SI fingers at L1 (joined by GatPoly at POLY_MID), sb on L3 from the NAND2's three
+    # contacts to the feedback's B and the output inverter.
+    sa_contact = v["sb.n"].x + HALF + R.M1_b + HALF
+    up.gate_contact(v["SI1"], "L1", x=sa_contact)
+    up.level_wire("L1", sa_contact, v["sa.n"].x + HALF)
+    up.poly(v["SI2"].x0, POLY_MID, v["SI1"].x1, POLY_MID + R.Gat_a)
+    for name in ("SI1", "SI2"):
+        g = v[name]
+        up.poly(g.x0, min(g.y1, POLY_MID), g.x1, max(g.y0, POLY_MID + R.Gat_a))
+    up.diff_riser(v["sb.n"], LEVEL3 + CONT)
+    up.diff_riser(v["sb.p"], LEVEL3)
+    up.diff_riser(v["sb2.p"], LEVEL3)
+    q_contact = v["Qy.n"].x + HALF + R.M1_b + WIDE
+    sb_contact = v["B"].x - COLUMN_SHIFT
+    up.gate_contact(v["Q"], "L3", x=q_contact, endcap="horizontal")
+    up.gate_contact(v["B"], "L3", x=sb_contact, endcap="horizontal")
+    up.level_wire("L3", q_contact, sb_contact)
+    # srn is srn2 again, along the upper row's lower track
+    for name in ("srn.n", "srn2.n"):
+        up.diff_riser(v[name], TRACK_LOW[0], endcap="horizontal")
+    up.track("low", v["srn2.n"].x - HALF, v["srn.n"].x + HALF)
+    # the two SR fingers, joined by a lane above the pMOS, SR1 down across the VDD rail
+    for name in ("SR1", "SR2"):
+        g = v[name]
+        up.poly(g.x0, g.y1, g.x1, LANE_D0 + R.Gat_a)
+    up.poly(v["SR2"].x0, LANE_D0, v["SR1"].x1, LANE_D0 + R.Gat_a)
+    cell.cross(reset_x - POLY_HALF, reset_x + POLY_HALF, TRACK_LOW[0], v["SR1"].y1)
+
+    # OUTPUT
+    up.join(v["Qy.n"], v["Qy.p"])
+    up.pin("Q", v["Qy.n"].x - HALF, LEVEL1, v["Qy.n"].x + HALF, LEVEL3 + CONT)
+
+    # Slave clocks: cp from F's pMOS to T's nMOS under the sa riser, and on along the lane by the
+    # upper VSS rail; cn from F's nMOS and T's pMOS along the upper row's two tracks.
+    up.jog(v["T.n"], v["F.p"])
+    up.to_lane(v["T.n"])
+    up.track_contact(v["F.n"], "low", x=v["F.n"].x - COLUMN_SHIFT)
+    up.track_contact(v["T.p"], "high")
+
+    # CLOCK INVERTERS
+    clock = up.place("chain", join_x + POLY_HALF + R.Gat_d, l=l, **clock_rows())
+    k = clock.terminals
+    up.to_rail(k["VSS.n"], endcap="horizontal")
+    up.to_rail(k["VDD.p"], endcap="horizontal")
+    up.join(k["cp.n"], k["cp.p"])
+    up.join(k["cn.n"], k["cn.p"])
+    g_contact = k["G"].x + RISER_SHIFT
+    up.gate_contact(k["G"], "L3", x=g_contact)
+    up.level_wire("L3", g_contact, k["cn.n"].x)
+    clk_contact = k["CLK"].x - RISER_SHIFT
+    up.gate_contact(k["CLK"], "L1", x=clk_contact)
+    up.riser(clk_contact, LEVEL1 - ENDCAP, LEVEL2 + CONT)
+    up.pin("CLK", clk_contact - HALF, LEVEL1 - ENDCAP, clk_contact + HALF, LEVEL2 + CONT)
+    g_track = k["G"].x - (HALF + R.M1_c1 + R.M1_b + HALF - (k["VSS.n"].x - k["G"].x))
+    up.track_contact(k["G"], "low", x=g_track)
+    up.track_contact(k["G"], "high", x=g_track)
+    up.track("low", v["F.n"].x - COLUMN_SHIFT - HALF - R.M1_c1, g_track + HALF + R.M1_c1)
+    up.track("high", v["T.p"].x - HALF - R.M1_c1, g_track + HALF + R.M1_c1)
+
+    # cp from the slave's T along the upper lane
+    up.lane(v["T.n"].x0, join_x + POLY_HALF)
+    up.poly(join_x - POLY_HALF, LANE[0], join_x + POLY_HALF, LEVEL1)
+    cp_contact = v["mb.n"].x + HALF + R.M1_b + HALF
+    up.poly_contact(cp_contact, "L1")
+    up.wiring.metal(cp_contact, LEVEL1 - ENDCAP, k["cp.n"].x, LEVEL1 + CONT + ENDCAP)
+
+    # MB: the master's B column goes on up across the VDD rail beside the slave's mb end.
+    cell.cross(t["B"].x0, t["B"].x1, t["B"].y1, LEVEL3)
+    up.join(v["mb.n"], v["mb.p"])
+    mb_contact = k["cp.n"].x - HALF - R.M1_b - HALF
+    up.poly_contact(mb_contact, "L3")
+    up.wiring.metal(v["mb.n"].x, LEVEL3 - ENDCAP, mb_contact, LEVEL3 + CONT + ENDCAP)
+    return cell
+
+
+if __name__ == "__main__":
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ebp_xdfrbpq_1.gds"
+    print(build().write(output))
