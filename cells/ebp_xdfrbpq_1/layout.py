@@ -213,7 +213,9 @@ def build():
     master = cell.place("chain", x_t - m_plan.terminals["T.n"].x, l=l, **rows)
     t = master.terminals
     x_f = t["F.n"].x
-    cell.track("high", m - HALF, t["x.n"].x + HALF)
+    # x on the upper track: from the TGs' node to x's riser, and from there to the master's TG
+    cell.track("high", m - HALF, riser_x + HALF)
+    cell.track("high", riser_x - HALF, t["x.n"].x + HALF)
     cell.riser(t["x.n"].x, t["x.n"].y - ENDCAP, TRACK_HIGH[1])
     cell.to_rail(t["VSS.n"])
     cell.to_rail(t["VDD.p"], endcap="horizontal")
