@@ -9,21 +9,32 @@ from ebp.frame import (CONT, LANE, LEVEL1, LEVEL2, LEVEL3, POLY_MID, ROW_HEIGHT,
                        TRACK_HIGH, TRACK_LOW)
 from ebp.rules import RULES as R  # noqa: E402
 
-# SIZES, in um, as the schematic gives them. A width over the nMOS row (the slave's NAND2) is
-# drawn as two fingers of half the width.
+# SIZES, in um, as the schematic gives them, by device (XM... in the comments). The slave's NAND2
+# is drawn in two fingers of half these widths, since its nMOS are wider than the nMOS row, so
+# its four widths must be whole multiples of 10 nm.
 LENGTH = 0.13
-INPUT = {  # the A, B and B' inverters
-    "A": {"wn": 0.30, "wp": 0.30},
-    "B": {"wn": 0.30, "wp": 0.30},
-    "BB": {"wn": 0.30, "wp": 0.30},
+INPUT = {
+    "A": {"wn": 0.30, "wp": 0.30},  # XMNA, XMPA
+    "B": {"wn": 0.30, "wp": 0.30},  # XMNB, XMPB
+    "BB": {"wn": 0.30, "wp": 0.30},  # XMNBB, XMPBB
 }
-XNOR = {"wn": 0.30, "wp": 0.30}  # both tg_pair
-CLOCK = {"CLK.n": 0.50, "CLK.p": 0.30, "G.n": 0.30, "G.p": 0.64}
-MASTER = {"T.n": 0.30, "T.p": 0.30, "I.n": 0.58, "I.p": 0.64,
-          "F.n": 0.30, "F.p": 0.30, "B.n": 0.30, "B.p": 0.30, "R.n": 0.30, "R.p": 0.30}
-SLAVE = {"T.n": 0.58, "T.p": 0.64, "SI.n": 0.80, "SI.p": 0.80, "SR.n": 0.80, "SR.p": 0.30,
-         "F.n": 0.30, "F.p": 0.30, "B.n": 0.30, "B.p": 0.30}
-OUTPUT = {"wn": 0.58, "wp": 0.97}
+XNOR = {
+    "G0": {"wn": 0.30, "wp": 0.30},  # XMNG0, XMPG0: passes bn
+    "G1": {"wn": 0.30, "wp": 0.30},  # XMNG1, XMPG1: passes bb
+}
+CLOCK = {"CLK.n": 0.50, "CLK.p": 0.30,  # XMNC, XMPC
+         "G.n": 0.30, "G.p": 0.64}  # XMNCC, XMPCC
+MASTER = {"T.n": 0.30, "T.p": 0.30,  # XMNMT, XMPMT
+          "I.n": 0.58, "I.p": 0.64,  # XMNMI, XMPMI
+          "F.n": 0.30, "F.p": 0.30,  # XMNMC, XMPMC
+          "B.n": 0.30, "B.p": 0.30,  # XMNMF, XMPMF
+          "R.n": 0.30, "R.p": 0.30}  # XMNMR, XMPMR
+SLAVE = {"T.n": 0.58, "T.p": 0.64,  # XMNST, XMPST
+         "SI.n": 0.80, "SI.p": 0.80,  # XMNSI, XMPSI
+         "SR.n": 0.80, "SR.p": 0.30,  # XMNSR, XMPSR
+         "F.n": 0.30, "F.p": 0.30,  # XMNSC, XMPSC
+         "B.n": 0.30, "B.p": 0.30}  # XMNSF, XMPSF
+OUTPUT = {"wn": 0.58, "wp": 0.97}  # XMNQ, XMPQ
 
 ORIGIN = 0.12
 # A gate contact beside a riser moves this far from it, within the next column's Gat.b.
@@ -48,7 +59,10 @@ def w(value):
 
 
 def half(value):
-    return round(value / 2 / R.grid) * R.grid
+    finger = round(value / 2 / R.grid) * R.grid
+    if abs(2 * finger - value) > 1e-9:
+        raise ValueError(f"a width of {value:g} um does not split into two fingers on the {R.grid:g} um grid")
+    return finger
 
 
 def clear_of(activ_edge):
@@ -103,10 +117,10 @@ def build():
 
     # TRANSMISSION GATES
     wall = max(sn_contact + PITCH, select.extent()[1] + R.Act_b + R.Cnt_c + HALF)
-    tg0 = cell.place("tg_pair", wall - (R.Cnt_c + HALF), l=l, **XNOR)
+    tg0 = cell.place("tg_pair", wall - (R.Cnt_c + HALF), l=l, **XNOR["G0"])
     g0 = tg0.terminals
-    local = plan("tg_pair", l=l, **XNOR).terminals
-    tg1 = cell.place("tg_pair", g0["B.n"].x + local["B.n"].x, mirror_axis=0.0, l=l, **XNOR)
+    local = plan("tg_pair", l=l, **XNOR["G1"]).terminals
+    tg1 = cell.place("tg_pair", g0["B.n"].x + local["B.n"].x, mirror_axis=0.0, l=l, **XNOR["G1"])
     g1 = tg1.terminals
     a0, a1 = g0["A.n"].x, g1["A.n"].x
 
