@@ -100,28 +100,30 @@ def build():
     l = LENGTH
     top = cell.height
 
-    # B AND A INVERTERS, SHARING THEIR RAIL DIFFUSION
-    # The B inverter is mirrored, so that bn leaves at the cell's side and an meets the TGs.
-    inverter = plan("inverter", l=l, **INPUT["B"]).terminals
-    bn_x = ORIGIN + plan("inverter", l=l, **INPUT["B"]).extent()[1] - inverter["Y.n"].x
-    first = cell.place("inverter", bn_x + inverter["Y.n"].x, mirror_axis=0.0, l=l, **INPUT["B"])
-    e = first.terminals
-    a_local = plan("inverter", l=l, **INPUT["A"]).terminals
-    select = cell.place("inverter", e["VSS"].x - a_local["VSS"].x, l=l, **INPUT["A"])
-    s = select.terminals
+    # B AND A INVERTERS, one chain sharing their rail diffusion: bn leaves at the cell's side and
+    # an meets the TGs.
+    b, a = INPUT["B"], INPUT["A"]
+    pair = cell.place("chain", ORIGIN, l=l, n=f"bn B:{w(b['wn'])} VSS A:{w(a['wn'])} an",
+                      p=f"bn B:{w(b['wp'])} VDD A:{w(a['wp'])} an")
+    q = pair.terminals
+    e = {"Y.n": q["bn.n"], "VSS": q["VSS.n"], "VDD": q["VDD.p"], "A": q["B"]}
+    s = {"Y.n": q["an.n"], "Y.p": q["an.p"], "A": q["A"]}
+    bn_x = e["Y.n"].x
     cell.to_rail(e["VSS"], endcap="horizontal")
     cell.to_rail(e["VDD"], endcap="horizontal")
     cell.join(s["Y.n"], s["Y.p"])
     sn_contact = s["A"].x1 + R.Gat_b + PAD + HALF
     sn_y = POLY_MID + POLY_HALF - HALF
 
-    # TRANSMISSION GATES
-    wall = max(sn_contact + PITCH, select.extent()[1] + R.Act_b + R.Cnt_c + HALF)
-    tg0 = cell.place("tg_pair", wall - (R.Cnt_c + HALF), l=l, **XNOR["G0"])
-    g0 = tg0.terminals
-    local = plan("tg_pair", l=l, **XNOR["G1"]).terminals
-    tg1 = cell.place("tg_pair", g0["B.n"].x + local["B.n"].x, mirror_axis=0.0, l=l, **XNOR["G1"])
-    g1 = tg1.terminals
+    # TRANSMISSION GATES, one chain sharing x: the first passes bn, steered by an on its nMOS and
+    # A on its pMOS, the second bb, steered by A and an.
+    g, h = XNOR["G0"], XNOR["G1"]
+    wall = max(sn_contact + PITCH, pair.extent()[1] + R.Act_b + R.Cnt_c + HALF)
+    tgs = cell.place("chain", wall - (R.Cnt_c + HALF), l=l,
+                     n=f"bn C0:{w(g['wn'])} x C1:{w(h['wn'])} bb", p=f"bn CB0:{w(g['wp'])} x CB1:{w(h['wp'])} bb")
+    u = tgs.terminals
+    g0 = {"A.n": u["bn.n"], "A.p": u["bn.p"], "B.n": u["x.n"], "B.p": u["x.p"], "C": u["C0"], "CB": u["CB0"]}
+    g1 = {"A.n": u["bb.n"], "A.p": u["bb.p"], "C": u["C1"], "CB": u["CB1"]}
     a0, a1 = g0["A.n"].x, g1["A.n"].x
 
     # INPUT A
