@@ -8,7 +8,7 @@ The latches are stacked as in ebp_ser2_1: the master in the lower row, the slave
 
 | row | from left to right | transistors |
 | --- | --- | --- |
-| lower | B and A inverters sharing their rail diffusion, both TGs of the XNOR (as in ebp_ser2_1), landing of bb, x riser, RESET_B and cp columns, master latch, master inverter | 18 |
+| lower | B and A inverters in one chain sharing their rail diffusion, both TGs of the XNOR in one chain sharing x (wired as the select gates of ebp_ser2_1), landing of bb, x riser, RESET_B and cp columns, master latch, master inverter | 18 |
 | upper | B' inverter, the slave latch mirrored with its NAND2 and the output inverter in one chain, mb and cp joins, second clock inverter and CLK inverter sharing VSS | 18 (22 drawn, with the NAND2's fingers) |
 
 ## Latches
@@ -60,8 +60,21 @@ The cell takes 17 sites (8.16 um) against the goal of 14 (6.72 um). The master's
 - Compaction pass. Taking A to the second TG's nMOS on the lower lane instead of on the riser between the TGs would let x's node be joined in the channel there and drop x's riser from the gap, 0.34 um off the lower row's left part. The upper row then sets T at 4.695 um, and with the lower row's 3.11 um to the right the cell needs 7.81 um, still 17 sites. The other slack found (0.03 um in the master's F to B middle, 0.02 um in B to R, 0.01 um at the B' inverter's side) does not reach 16 sites (7.68 um) either, so the 17-site cell is landed.
 - What holds the width: the NAND2's 0.80 um nMOS, which take four columns in the slave instead of two, the master's NAND2 pMOS, which cost the break before the master inverter, and RESET_B, which needs a rail crossing and a track of its own past the master.
 
+## Widths the drawing takes
+
+layout.py places everything from the widths in its dictionaries, so a new set of widths needs no other edit within these bounds, which come from the rules and were probed with DRC and LVS on a copy (both 0.80 um pMOS, a 0.40 um master T nMOS, 0.35 um master B and R nMOS and a 0.50 um first TG pMOS fail; 0.70, 0.35, 0.30 and 0.40 um pass).
+
+| devices | bound | what sets it |
+| --- | --- | --- |
+| master T nMOS (XMNMT) | 0.35 um | cp's lane along the lower VSS rail passes under it (Gat.b) |
+| master B and R nMOS (XMNMF, XMNMR) | 0.32 um | RESET_B's contact on the lower track sits under their stack middle (Gat.d, Cnt.e) |
+| first TG pMOS (XMPG0) | 0.42 um | bn's contact above the TG's end (Gat.b) |
+| B and A inverter pMOS (XMPB, XMPA) | 0.59 um | bn's lane above them (Gat.b) |
+| slave T pMOS, second clock inverter pMOS, B' inverter pMOS (XMPST, XMPCC, XMPBB) | 0.71 um | contacts on the upper row's track along the VDD rail (Gat.d), as in ebp_ser2_1 |
+| NAND2 (XMNSI, XMNSR, XMPSI, XMPSR) | multiples of 10 nm, XMPSR at least 0.30 um, nMOS at most 1.16 um | two fingers of half the width each |
+
 ## Open points
 
 - CLK to Q, setup and hold of the drawn cell wait for the sequential characteriser; the cell is not in CHARACTERISED.
 - The A, B, CLK, RESET_B and Q pins have not yet been reached by the router in a block.
-- If the sizing brings the NAND2's nMOS to 0.58 um or below, one finger each would shorten the slave by about two columns, and the lower row would then set the width alone.
+- If the sizing brings the NAND2's nMOS to 0.58 um or below, one finger each would shorten the slave by about 0.6 um (an estimate, not drawn), and the lower row would then set the width alone.
