@@ -12,7 +12,7 @@ XMPG0 bn A x VDD sg13_lv_pmos w=0.300u l=0.13u
 XMNG1 bb A x VSS sg13_lv_nmos w=0.300u l=0.13u
 XMPG1 bb an x VDD sg13_lv_pmos w=0.300u l=0.13u
 * CLOCK
-XMNC cn CLK VSS VSS sg13_lv_nmos w=0.500u l=0.13u
+XMNC cn CLK VSS VSS sg13_lv_nmos w=0.580u l=0.13u
 XMPC cn CLK VDD VDD sg13_lv_pmos w=0.300u l=0.13u
 XMNCC cp cn VSS VSS sg13_lv_nmos w=0.300u l=0.13u
 XMPCC cp cn VDD VDD sg13_lv_pmos w=0.640u l=0.13u
@@ -20,7 +20,7 @@ XMPCC cp cn VDD VDD sg13_lv_pmos w=0.640u l=0.13u
 XMNMT x cn ma VSS sg13_lv_nmos w=0.300u l=0.13u
 XMPMT x cp ma VDD sg13_lv_pmos w=0.300u l=0.13u
 XMNMI mb ma VSS VSS sg13_lv_nmos w=0.580u l=0.13u
-XMPMI mb ma VDD VDD sg13_lv_pmos w=0.640u l=0.13u
+XMPMI mb ma VDD VDD sg13_lv_pmos w=0.970u l=0.13u
 * The feedback is a NAND2 of mb and RESET_B, so that reset forces ma high while CLK is high.
 XMNMC ma cp mfn VSS sg13_lv_nmos w=0.300u l=0.13u
 XMNMF mfn mb mrn VSS sg13_lv_nmos w=0.300u l=0.13u
@@ -32,8 +32,8 @@ XMPMR mfp RESET_B VDD VDD sg13_lv_pmos w=0.300u l=0.13u
 XMNST mb cp sa VSS sg13_lv_nmos w=0.580u l=0.13u
 XMPST mb cn sa VDD sg13_lv_pmos w=0.640u l=0.13u
 * The forward stage is a NAND2 of sa and RESET_B, so that reset holds Q low for either CLK level.
-XMNSI sb sa srn VSS sg13_lv_nmos w=0.800u l=0.13u
-XMNSR srn RESET_B VSS VSS sg13_lv_nmos w=0.800u l=0.13u
+XMNSI sb sa srn VSS sg13_lv_nmos w=0.580u l=0.13u
+XMNSR srn RESET_B VSS VSS sg13_lv_nmos w=0.580u l=0.13u
 XMPSI sb sa VDD VDD sg13_lv_pmos w=0.800u l=0.13u
 XMPSR sb RESET_B VDD VDD sg13_lv_pmos w=0.300u l=0.13u
 XMNSC sa cn sfn VSS sg13_lv_nmos w=0.300u l=0.13u

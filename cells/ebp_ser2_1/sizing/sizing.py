@@ -509,9 +509,13 @@ class Tally:
 
 
 def bench(job):
-    """The bench under benches/ that a job ran, also for a search step's deck written from it."""
+    """The bench under benches/ that a job ran, also for a search step's deck written from it.
+
+    The longest name of a deck under benches/ that the deck's name starts with wins, so that
+    ser_kit_timing is not taken for ser_timing's kin, and another slice's benches are named as well.
+    """
     stem = Path(job.deck).stem
-    for name in (KIT_TIMING_DECK.stem, TIMING_DECK.stem, CLOCK_DECK.stem):
+    for name in sorted((path.stem for path in BENCHES.glob("*.sp")), key=len, reverse=True):
         if stem == name or stem.startswith(name + "_"):
             return name
     return stem
