@@ -1,9 +1,3 @@
-"""Sizing check of ebp_xdfrbpq_1 on its schematic, beside sg13g2_xor2_1 + sg13g2_dfrbpq_1.
-
-The search, the judge of a search point, the target rows and the run tally are those of
-cells/ebp_ser2_1/sizing/sizing.py, imported here. This file adds the cases of A and B, the benches
-benches/xdff_clock.sp and benches/xdff_timing.sp, and the CLK energy and clear figures.
-"""
 import argparse
 import dataclasses
 import hashlib

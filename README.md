@@ -162,7 +162,7 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 | xdff_clock.sp | CLK to Q for each edge of Q, CLK charge, CLK energy per cycle with Q held, RESET_B to Q and Q late in each CLK low phase, beside sg13g2_dfrbpq_1, and sg13g2_xor2_1's delay for each pin and side state | none, read by the sizing of ebp_xdfrbpq_1 |
 | xdff_timing.sp | one copy of ebp_xdfrbpq_1 for each setup or hold case of A and B, each at its own data-to-clock time | none, read by the sizing of ebp_xdfrbpq_1 |
 | ser_race.sp | Q of ebp_ser2_1 off its stored rail, from D0 or S flipping in the middle of CLK's high phase through the CLK fall to the next rise, at CLK slews of 0.0186 and 2.5074 ns | slice_clock_race |
-| slice_reset.sp | Q of ebp_xdfrbpq_1 above 0 from the release of RESET_B, with CLK high and with CLK low after an edge that stored 1, until the next CLK rise | slice_reset, once the lead adds it |
+| slice_reset.sp | Q of ebp_xdfrbpq_1 above 0 from the release of RESET_B, with CLK high and with CLK low after an edge that stored 1, until the next CLK rise | slice_reset, once ebp_xdfrbpq_1 is in the library |
 | pt_path.sp | each edge's delay from a 0.0966 ns ramp through sg13g2_buf_1 and a diffusion input of ebp_xor2_1 or ebp_mux2_1 into four sg13g2_inv_1, beside OpenSTA's on the kit's Liberty and ours by benches/pt_path_error.py | pt_path_error |
 
 ## PCells in the KLayout GUI
