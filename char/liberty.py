@@ -116,6 +116,11 @@ class Writer:
     def attribute(self, name, value, quoted=False):
         self.line(f'{name} : "{value}";' if quoted else f"{name} : {value};")
 
+    def scalar(self, name, value):
+        self.open(f"{name} (scalar)")
+        self.line(f'values ("{number(value)}");')
+        self.close()
+
     def table(self, name, template, values, first, second=None):
         self.open(f"{name} ({template})")
         self.line(f'index_1 ("{index(first)}");')
@@ -279,13 +284,19 @@ def passive_power(writer, pin, data):
 
 # FLIP-FLOPS
 def flop_group(writer, definition, data, area):
-    """A flip-flop as the kit writes sg13g2_dfrbpq_1: ff group, rising_edge arc, setup, hold, pulse width."""
+    """A flip-flop as the kit writes sg13g2_dfrbpq_1: ff group, rising_edge arc, setup, hold, pulse width,
+    and with a clear its arc, recovery, removal and pulse width."""
     cell, clock, output = definition["cell"], data["clock"], data["output"]
+    clear = data.get("clear")
+    if ("clear" in definition["ff"]) != (clear is not None):
+        raise LibertyError(f"{cell}: the runs and the definition disagree on a clear")
     writer.open(f"cell ({cell})")
     writer.attribute("area", number(area))
     writer.attribute("cell_footprint", cell, True)
     leakage_groups(writer, data)
     writer.open("ff (IQ,IQN)")
+    if clear:
+        writer.attribute("clear", definition["ff"]["clear"], True)
     writer.attribute("clocked_on", definition["ff"]["clocked_on"], True)
     writer.attribute("next_state", definition["ff"]["next_state"], True)
     writer.close()
@@ -304,11 +315,27 @@ def flop_group(writer, definition, data, area):
     for name in TIMING_TABLES:
         writer.table(name, DELAY_TEMPLATE, tables_[name], SLEWS, LOADS)
     writer.close()
+    if clear:
+        arc_ = data["clear_arc"]
+        writer.open("timing ()")
+        writer.attribute("related_pin", clear, True)
+        writer.attribute("timing_sense", "positive_unate")
+        writer.attribute("timing_type", "clear")
+        for name in ("cell_fall", "fall_transition"):
+            writer.table(name, DELAY_TEMPLATE, arc_[name], SLEWS, LOADS)
+        writer.close()
     writer.open("internal_power ()")
     writer.attribute("related_pin", clock, True)
     writer.table("rise_power", POWER_TEMPLATE, tables_["rise_energy"], SLEWS, LOADS)
     writer.table("fall_power", POWER_TEMPLATE, tables_["fall_energy"], SLEWS, LOADS)
     writer.close()
+    if clear:
+        # The clear's release leaves Q still, and its energy is in the pin's own internal power.
+        writer.open("internal_power ()")
+        writer.attribute("related_pin", clear, True)
+        writer.scalar("rise_power", 0)
+        writer.table("fall_power", POWER_TEMPLATE, data["clear_arc"]["fall_energy"], SLEWS, LOADS)
+        writer.close()
     writer.close()
 
     # CLOCK
@@ -325,9 +352,31 @@ def flop_group(writer, definition, data, area):
     passive_power(writer, clock, data)
     writer.close()
 
+    # CLEAR
+    if clear:
+        if "recovery" not in data["constraints"].get(clear, {}) or "removal" not in data["constraints"][clear]:
+            raise LibertyError(f"{cell}: no recovery or removal of {clear}")
+        writer.open(f"pin ({clear})")
+        writer.attribute("direction", "input")
+        pin_capacitance(writer, clear, data)
+        for kind in ("recovery", "removal"):
+            writer.open("timing ()")
+            writer.attribute("related_pin", clock, True)
+            writer.attribute("timing_type", f"{kind}_rising")
+            writer.table("rise_constraint", CONSTRAINT_TEMPLATE, data["constraints"][clear][kind]["rise"],
+                         CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+            writer.close()
+        writer.open("timing ()")
+        writer.attribute("related_pin", clear, True)
+        writer.attribute("timing_type", "min_pulse_width")
+        writer.table("fall_constraint", PULSE_TEMPLATE, data["pulse_width"]["clear"], CONSTRAINT_SLEWS)
+        writer.close()
+        passive_power(writer, clear, data)
+        writer.close()
+
     # DATA
     for pin in definition["inputs"]:
-        if pin == clock:
+        if pin in (clock, clear):
             continue
         if pin not in data["constraints"]:
             raise LibertyError(f"{cell}: no setup or hold of {pin}")

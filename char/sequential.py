@@ -7,6 +7,7 @@ from ebpcell.celldef import edge
 from . import decks
 from .decks import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, instance
 from .plan import LOADS, SLEWS, State, evaluate
+from .tables import worst
 
 # GRID AND LIMITS
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 2.5074)
@@ -20,7 +21,8 @@ BRACKET_NS = 0.05
 DAMPING = 0.5
 WIDENINGS = 4
 FIRST_BRACKET = {"setup": (-0.2, 0.6), "hold": (-0.6, 0.2), "keep": (-0.6, 0.2),
-                 "high": (0.05, 0.45), "low": (0.05, 0.45)}
+                 "recovery": (-0.2, 0.6), "removal": (-0.6, 0.2),
+                 "high": (0.05, 0.45), "low": (0.05, 0.45), "clear": (0.05, 0.45)}
 MAX_STEP_PS = 10
 # Leakage reads, and the share by which they may differ
 LEAKAGE_US = (16, 32)
@@ -76,19 +78,44 @@ def clock_pin(definition):
     return pin
 
 
+def clear_pin(definition):
+    """The pin of an asynchronous clear, or None. A clear is active low, as RESET_B of the kit's flip-flops."""
+    if "clear" not in definition["ff"]:
+        return None
+    pin, high = edge(definition["ff"]["clear"], "clear")
+    if high:
+        raise SequentialError(f"{definition['cell']}: only clears that act while their pin is low are characterised")
+    return pin
+
+
 def data_pins(definition):
-    clock = clock_pin(definition)
-    return [pin for pin in definition["inputs"] if pin != clock]
+    clock, clear = clock_pin(definition), clear_pin(definition)
+    return [pin for pin in definition["inputs"] if pin not in (clock, clear)]
+
+
+def released(definition, vdd):
+    """The clear pin held high, so that the clear stays inactive; nothing for a cell without one."""
+    pin = clear_pin(definition)
+    return [] if pin is None else [f"V{pin} {pin.lower()} 0 {vdd:g}"]
+
+
+def storing_states(definition, level):
+    """Every data state under which the clock edge stores level."""
+    pins = data_pins(definition)
+    found = []
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        levels = dict(zip(pins, values))
+        if evaluate(definition["ff"]["next_state"], levels) == level:
+            found.append(levels)
+    return found
 
 
 def storing(definition, level):
     """Data levels under which the clock edge stores level."""
-    pins = data_pins(definition)
-    for values in itertools.product((0, 1), repeat=len(pins)):
-        levels = dict(zip(pins, values))
-        if evaluate(definition["ff"]["next_state"], levels) == level:
-            return levels
-    raise SequentialError(f"{definition['cell']}: no data state stores {level}")
+    found = storing_states(definition, level)
+    if not found:
+        raise SequentialError(f"{definition['cell']}: no data state stores {level}")
+    return found[0]
 
 
 def cases(definition):
@@ -137,7 +164,7 @@ class Timeline:
     stop: float
     settled: float
     stored: int
-    held: bool = False
+    check: float | None = None
 
 
 def data_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
@@ -177,7 +204,10 @@ def data_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
                                           (edge_time - clock_ramp / 2, 0), (edge_time + clock_ramp / 2, vdd)]),
                pwl(case.pin, case.pin.lower(), points)]
     sources += [f"V{pin} {pin.lower()} 0 {vdd if level else 0:g}" for pin, level in levels.items()]
-    return Timeline(sources, edge_time, stop, settled, stored, held=kind == "keep")
+    sources += released(definition, vdd)
+    # Q holds its level through the edge of a keep, so a failed hold shows as Q leaving it afterwards.
+    check = edge_time + clock_ramp / 2 + SETTLE_NS / 2 if kind == "keep" else None
+    return Timeline(sources, edge_time, stop, settled, stored, check)
 
 
 def pulse_timeline(definition, kind, clock_ramp, data_ramp, vdd, stored=1):
@@ -205,12 +235,66 @@ def pulse_timeline(definition, kind, clock_ramp, data_ramp, vdd, stored=1):
     for pin in data_pins(definition):
         first, last = vdd * zero[pin], vdd * one[pin]
         sources.append(pwl(pin, pin.lower(), [(0, first), (change, first), (change + data_ramp, last)]))
+    sources += released(definition, vdd)
     return Timeline(sources, edge_time, stop, 2 * clock_ramp + 1.0, stored)
+
+
+def clear_case(definition, levels):
+    """The clear pin's release in one data state that stores 1."""
+    if evaluate(definition["ff"]["next_state"], levels) != 1:
+        raise SequentialError(f"{definition['cell']}: data state {levels} does not store 1")
+    pins = data_pins(definition)
+    return Case(clear_pin(definition), True, State(tuple((pin, levels[pin]) for pin in pins)), 1)
+
+
+def clear_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
+    """For recovery, the clear pin rises tdata before the CLK edge, and the edge must store 1. For
+    removal, it rises tdata after the edge, and Q must stay 0. A fast CLK pulse under the clear comes
+    first, as a clock that runs through a reset gives."""
+    clock = clock_pin(definition)
+    store = 0.1 + STORE_RAMP / 2
+    fall = store + STORE_RAMP + QUIET_NS
+    early = fall + STORE_RAMP / 2 + QUIET_NS
+    ready = fall + STORE_RAMP / 2 + clock_ramp / 2 + QUIET_NS
+    edge_time = max(early + data_ramp + 1.0, ready)
+    stop = edge_time + clock_ramp / 2 + SETTLE_NS
+    if kind == "recovery":
+        points = [(0, 0), ("edge-tdata-dramp/2", 0), ("edge-tdata+dramp/2", vdd)]
+        settled = edge_time - early - data_ramp / 2
+        stored, check = 1, None
+    else:
+        points = [(0, 0), ("edge+tdata-dramp/2", 0), ("edge+tdata+dramp/2", vdd)]
+        settled = stop - edge_time + data_ramp
+        stored, check = 0, edge_time + clock_ramp / 2 + SETTLE_NS / 2
+    sources = [pwl(clock, clock.lower(), [(0, 0), (store - STORE_RAMP / 2, 0), (store + STORE_RAMP / 2, vdd),
+                                          (fall - STORE_RAMP / 2, vdd), (fall + STORE_RAMP / 2, 0),
+                                          (edge_time - clock_ramp / 2, 0), (edge_time + clock_ramp / 2, vdd)]),
+               pwl(case.pin, case.pin.lower(), points)]
+    sources += [f"V{pin} {pin.lower()} 0 {vdd if level else 0:g}" for pin, level in case.state.levels]
+    return Timeline(sources, edge_time, stop, settled, stored, check)
+
+
+def clear_pulse_timeline(definition, pulse_ramp, vdd):
+    """A low pulse of the clear pin, tdata wide from 50 % to 50 %, after a CLK pulse stored 1 and with
+    CLK low; Q must end at 0. A pulse shorter than its ramps turns where they meet, as on CLK."""
+    clock, pin = clock_pin(definition), clear_pin(definition)
+    store = 0.1 + STORE_RAMP / 2
+    back = store + STORE_RAMP + QUIET_NS
+    edge_time = back + STORE_RAMP / 2 + QUIET_NS + pulse_ramp / 2 + 1.0
+    stop = edge_time + pulse_ramp + longest_pulse(pulse_ramp) + 2 * SETTLE_NS
+    pulse = [(0, vdd), (edge_time - pulse_ramp / 2, vdd), ("edge-cr_half+rise_end", "vdd*(1-height)"),
+             ("edge+tdata+cr_half-rise_end+1e-15", "vdd*(1-height)"), ("edge+tdata+cr_half", vdd)]
+    sources = [pwl(clock, clock.lower(), [(0, 0), (store - STORE_RAMP / 2, 0), (store + STORE_RAMP / 2, vdd),
+                                          (back - STORE_RAMP / 2, vdd), (back + STORE_RAMP / 2, 0)]),
+               pwl(pin, pin.lower(), pulse)]
+    sources += [f"V{name} {name.lower()} 0 {vdd if level else 0:g}" for name, level in storing(definition, 1).items()]
+    return Timeline(sources, edge_time, stop, 2 * pulse_ramp + 1.0, 0, stop - 0.02)
 
 
 # SEARCH DECK
 def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew, bracket, vdd, stored=1, at=None):
-    """One ngspice session that finds the least passing tdata of a setup, hold or pulse width.
+    """One ngspice session that finds the least passing tdata of a setup, hold, recovery, removal or
+    pulse width. The clear's pulse width takes its slew as data_slew.
 
     The session runs the capture once with time to spare for the settled CLK to Q, checks that the
     bracket's upper end passes and its lower end fails, widening it at most WIDENINGS times, and
@@ -218,12 +302,18 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
     Given at, in ns, the session only tries that tdata and prints passes = 1 or 0."""
     clock = clock_pin(definition).lower()
     clock_ramp, data_ramp = ramp(check_slew(clock_slew)), ramp(check_slew(data_slew))
+    pulse_ramp = clock_ramp
     if kind in ("setup", "hold", "keep"):
         line = data_timeline(definition, kind, case, clock_ramp, data_ramp, vdd)
     elif kind in ("high", "low"):
         line = pulse_timeline(definition, kind, clock_ramp, data_ramp, vdd, stored)
+    elif kind in ("recovery", "removal") and clear_pin(definition):
+        line = clear_timeline(definition, kind, case, clock_ramp, data_ramp, vdd)
+    elif kind == "clear" and clear_pin(definition):
+        line = clear_pulse_timeline(definition, data_ramp, vdd)
+        pulse_ramp = data_ramp
     else:
-        raise SequentialError(f"no search of kind {kind!r}")
+        raise SequentialError(f"no search of kind {kind!r} for {definition['cell']}")
     output = next(iter(definition["outputs"])).lower()
     nets = {port: port.lower() for port in cell_ports}
     nets.update(VDD="vdd", VSS="0")
@@ -235,8 +325,9 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
         test, direction = f"(qcheck lt {middle:g}) & (qend lt {END_SHARE * vdd:g})", "fall"
     after = "$tdatas + " if kind == "low" else ""
     tran = f"tran 1p {line.stop:.6g}n 0 {MAX_STEP_PS}p"
+    # cramp and cr_half are the ramp of the pulsed pin, CLK's but for the clear's pulse width.
     lines = [f"* {cell} {kind} search", "", ".option method=gear",
-             f".param cramp={clock_ramp:.6g}n", f".param dramp={data_ramp:.6g}n", f".param cr_half={clock_ramp / 2:.6g}n",
+             f".param cramp={pulse_ramp:.6g}n", f".param dramp={data_ramp:.6g}n", f".param cr_half={pulse_ramp / 2:.6g}n",
              f".param edge={line.edge:.6g}n", f".param tdata={line.settled:.6g}n",
              ".param rise_end={min(cramp, (tdata+cramp)/2)}", ".param height={rise_end/cramp}", "",
              "* SOURCES", f"VDD vdd 0 {vdd:g}", *line.sources, "",
@@ -254,9 +345,8 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
     def indent(block, depth):
         return ["  " * depth + text for text in block]
 
-    if line.held:
-        # Q holds its level through the edge, so a failed hold shows as Q leaving it afterwards.
-        settle = [f"set checkt = {(line.edge + clock_ramp / 2 + SETTLE_NS / 2) * 1e-9:.6e}"]
+    if line.check is not None:
+        settle = [f"set checkt = {line.check * 1e-9:.6e}"]
     else:
         settle = ["alterparam tdata = $tdatas", "reset", tran,
                   f"meas tran settled trig v({clock}) val={middle:g} rise=1 td={line.edge - 0.5:.6g}n "
@@ -360,6 +450,15 @@ class Member:
     @property
     def name(self):
         return f"{self.kind}_{self.case.name}" if self.case else f"{self.kind}_q{self.stored}"
+
+
+def clear_groups(definition):
+    """Recovery and removal of the clear pin, each over the data states that store 1; none without a clear."""
+    clear = clear_pin(definition)
+    if clear is None:
+        return {}
+    members = [clear_case(definition, levels) for levels in storing_states(definition, 1)]
+    return {(kind, clear, True): [Member(kind, case) for case in members] for kind in ("recovery", "removal")}
 
 
 def group_requirements(groups, waves, make, first, run):
@@ -471,6 +570,7 @@ def clock_deck(cell, cell_ports, definition, load_pf, vdd, slews=SLEWS):
     lines = [f"* {cell} CLK to {output} into {load_pf:g} pF", "", ".option method=gear", "", "* SOURCES",
              f"VDD vdd 0 {vdd:g}", pwl(clock, clock.lower(), clock_points)]
     lines += [pwl(pin, pin.lower(), points) for pin, points in data_points.items()]
+    lines += released(definition, vdd)
     nets = {port: port.lower() for port in cell_ports}
     nets.update(VDD="vdd", VSS="0")
     q = output.lower()
@@ -501,6 +601,132 @@ def clock_deck(cell, cell_ports, definition, load_pf, vdd, slews=SLEWS):
 def stored_after(event):
     """Q's level at the end of an event's window."""
     return {0: 1, 1: 1, 2: 0, 3: 0, 4: 0, 5: 0}[event.number]
+
+
+# CLEAR ARC
+@dataclasses.dataclass(frozen=True)
+class ClearEvent:
+    """One edge of the clear deck, on CLK or on the clear pin, and Q's level after it."""
+    index: int
+    number: int
+    pin: str
+    rises: bool
+    q: int
+    start: float
+    ramp: float
+    window: float
+
+    @property
+    def name(self):
+        return f"r{self.index}_{self.number}"
+
+    @property
+    def clears(self):
+        """The clock level under which this edge clears a stored 1, or None for any other edge."""
+        return CLEARS.get(self.number)
+
+
+# Per slew of the clear pin: CLK stores 1 and stays high, the clear falls and rises, CLK falls, stores 1
+# again and falls, and the clear falls and rises with CLK low. Each step is its pin, edge and Q after it.
+CLEAR_STEPS = (("clock", True, 1), ("clear", False, 0), ("clear", True, 0), ("clock", False, 0),
+               ("clock", True, 1), ("clock", False, 1), ("clear", False, 0), ("clear", True, 0))
+CLEARS = {1: 1, 6: 0}
+
+
+def clear_events(definition, load_pf, slews=SLEWS):
+    settle = decks.SETTLE_NS + decks.SETTLE_NS_PER_PF * load_pf
+    pins = {"clock": clock_pin(definition), "clear": clear_pin(definition)}
+    time = 1.0
+    found = []
+    for index, slew in enumerate(slews):
+        for number, (pin, rises, q) in enumerate(CLEAR_STEPS):
+            width = STORE_RAMP if pin == "clock" else ramp(slew)
+            found.append(ClearEvent(index, number, pins[pin], rises, q, time, width, width + settle))
+            time += width + settle + QUIET_NS
+    return found, time
+
+
+def clear_deck(cell, cell_ports, definition, load_pf, vdd, slews=SLEWS):
+    """Q falling from 1 as the clear pin falls at every slew into one load, with CLK high and with CLK low."""
+    clock, clear = clock_pin(definition), clear_pin(definition)
+    if clear is None:
+        raise SequentialError(f"{cell} has no clear")
+    output = next(iter(definition["outputs"]))
+    events, stop = clear_events(definition, load_pf, slews)
+
+    # SOURCES
+    # The clear holds the cell from the operating point until 0.5 ns, so that the first slew starts from
+    # the state that the others start from. In a deck of two copies, an operating point with the clear
+    # released moved the first clear with CLK high by 3 ps.
+    points = {clock: [(0, 0)], clear: [(0, 0), (0.5, 0), (0.5 + STORE_RAMP, vdd)]}
+    for event in events:
+        level, target = (0, vdd) if event.rises else (vdd, 0)
+        points[event.pin] += [(event.start, level), (event.start + event.ramp, target)]
+    lines = [f"* {cell} {clear} to {output} into {load_pf:g} pF", "", ".option method=gear", "", "* SOURCES",
+             f"VDD vdd 0 {vdd:g}", pwl(clock, clock.lower(), points[clock]), pwl(clear, clear.lower(), points[clear])]
+    lines += [f"V{pin} {pin.lower()} 0 {vdd if level else 0:g}" for pin, level in storing(definition, 1).items()]
+    nets = {port: port.lower() for port in cell_ports}
+    nets.update(VDD="vdd", VSS="0")
+    q = output.lower()
+    lines += ["", "* CELL AND LOAD", instance(cell, cell_ports, nets), f"CLOAD {q} 0 {load_pf:g}p", ""]
+    lines += [f".tran 1p {stop:.6g}n 0 {decks.MAX_STEP_PS}p", "", "* MEASURES"]
+
+    # MEASURES
+    names = []
+    middle = DELAY_SHARE * vdd
+    for event in events:
+        start, end = f"{event.start:.6g}n", f"{event.start + event.window:.6g}n"
+        tag = event.name
+        lines.append(f".meas tran vout_{tag} find v({q}) at={end}")
+        names.append(f"vout_{tag}")
+        if event.clears is None:
+            continue
+        lines += [f".meas tran qvdd_{tag} integ i(VDD) from={start} to={end}",
+                  f".meas tran vstart_{tag} find v({q}) at={start}",
+                  f".meas tran delay_{tag} trig v({clear.lower()}) val={middle:g} fall=1 td={start} "
+                  f"targ v({q}) val={middle:g} fall=1 td={start}",
+                  f".meas tran slew_{tag} trig v({q}) val={SLEW_HIGH * vdd:g} fall=1 td={start} "
+                  f"targ v({q}) val={SLEW_LOW * vdd:g} fall=1 td={start}"]
+        names += [f"qvdd_{tag}", f"vstart_{tag}", f"delay_{tag}", f"slew_{tag}"]
+    lines += ["", ".end", ""]
+    return "\n".join(lines), events, names
+
+
+def clear_tables(runs, vdd, static_current, slews=SLEWS, loads=LOADS):
+    """The clear arc's tables from the clear decks' results, given as (load index, events, result).
+
+    Each point keeps the slower of the two clock levels for delay and slew, and their mean energy."""
+    from .characterise import energy_pj
+    size = len(slews), len(loads)
+    by_clock = {level: {name: [[None] * size[1] for _ in range(size[0])] for name in
+                        ("cell_fall", "fall_transition", "fall_energy")} for level in (0, 1)}
+    for load_index, events, result in runs:
+        figures = result.figures
+        where = f"deck {result.job.deck.name}"
+        for event in events:
+            seen = figures[f"vout_{event.name}"]
+            if abs(seen - vdd * event.q) > decks.SETTLED_SHARE * vdd:
+                raise SequentialError(f"{where}: Q at {seen:.4g} V after {event.name}, not {vdd * event.q:g} V")
+            if event.clears is None:
+                continue
+            before = figures[f"vstart_{event.name}"]
+            if abs(before - vdd) > decks.SETTLED_SHARE * vdd:
+                raise SequentialError(f"{where}: Q at {before:.4g} V before the clear {event.name}, not {vdd:g} V")
+            table = by_clock[event.clears]
+            table["cell_fall"][event.index][load_index] = figures[f"delay_{event.name}"] * 1e9
+            table["fall_transition"][event.index][load_index] = figures[f"slew_{event.name}"] * 1e9
+            table["fall_energy"][event.index][load_index] = energy_pj(figures, Point(event.name, event.window), vdd,
+                                                                      loads[load_index], static_current)
+    for level, named in by_clock.items():
+        for name, table in named.items():
+            if any(value is None for row in table for value in row):
+                raise SequentialError(f"clear arc: {name} with CLK at {level} has holes")
+    found = {"cell_fall": worst("delay", [by_clock[level]["cell_fall"] for level in (0, 1)]),
+             "fall_transition": worst("slew", [by_clock[level]["fall_transition"] for level in (0, 1)]),
+             "fall_energy": [[(low + high) / 2 for low, high in zip(*rows)]
+                             for rows in zip(by_clock[0]["fall_energy"], by_clock[1]["fall_energy"])]}
+    found["clock_low"], found["clock_high"] = by_clock[0], by_clock[1]
+    return found
 
 
 # DATA PINS WHILE CLK HOLDS
@@ -538,6 +764,8 @@ def data_deck(cell, cell_ports, definition, case, vdd, slews=SLEWS):
     lines = [f"* {cell} {pin} while {clock} holds", "", ".option method=gear", "", "* SOURCES",
              f"VDD vdd 0 {vdd:g}", pwl(clock, clock.lower(), clock_points), pwl(pin, pin.lower(), points)]
     lines += [f"V{other} {other.lower()} 0 {vdd if value else 0:g}" for other, value in levels.items()]
+    if pin != clear_pin(definition):
+        lines += released(definition, vdd)
     nets = {port: port.lower() for port in cell_ports}
     nets.update(VDD="vdd", VSS="0")
     lines += ["", "* CELL AND LOAD", instance(cell, cell_ports, nets), f"CLOAD {output} 0 {LOADS[0]:g}p", ""]
@@ -557,18 +785,23 @@ def data_deck(cell, cell_ports, definition, case, vdd, slews=SLEWS):
 
 # LEAKAGE
 def leakage_states(definition):
-    """Every level of every input with every stored level, in the definition's input order."""
+    """Every level of every input with every stored level, in the definition's input order. While the
+    clear pin is low only 0 is stored."""
     inputs = list(definition["inputs"])
+    clear = clear_pin(definition)
     found = []
     for values in itertools.product((0, 1), repeat=len(inputs)):
+        state = State(tuple(zip(inputs, values)))
         for stored in (0, 1):
-            found.append((State(tuple(zip(inputs, values))), stored))
+            if stored and clear and not state.dict()[clear]:
+                continue
+            found.append((state, stored))
     return found
 
 
 def leakage_deck(cell, cell_ports, definition, vdd):
     """One instance per state: a CLK rise stores the level, then the inputs take the state's levels."""
-    clock = clock_pin(definition)
+    clock, clear = clock_pin(definition), clear_pin(definition)
     pins = data_pins(definition)
     states = leakage_states(definition)
     lines = [f"* {cell} static power in each input and stored state", "", ".option method=gear", ""]
@@ -585,6 +818,8 @@ def leakage_deck(cell, cell_ports, definition, vdd):
         for pin in pins:
             lines.append(pwl(f"{pin}_{number}", nets[pin], [(0, vdd * store[pin]), (0.5, vdd * store[pin]),
                                                           (0.55, vdd * levels[pin])]))
+        if clear:
+            lines.append(pwl(f"{clear}_{number}", nets[clear], [(0, vdd), (0.5, vdd), (0.55, vdd * levels[clear])]))
         lines.append(instance(cell, cell_ports, nets).replace("XDUT", f"XDUT{number}", 1))
         lines.append("")
     # A stack's middle node between two devices that are off charges through them for
@@ -625,7 +860,7 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
     vdd = corner.vdd
     cell_ports = decks.ports(netlist, cell)
     folder.mkdir(parents=True, exist_ok=True)
-    clock = clock_pin(definition)
+    clock, clear = clock_pin(definition), clear_pin(definition)
     output = next(iter(definition["outputs"]))
     all_cases = cases(definition)
     seconds = 0.0
@@ -644,6 +879,14 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
     chosen = {}
     for case in all_cases:
         chosen.setdefault(case.pin, case)
+    if clear:
+        # The clear pin toggles over a stored 0 with data that store 0, so that Q stays still.
+        levels = tuple(storing(definition, 0).items())
+        chosen[clear] = Case(clear, True, State(levels), 0)
+        for index, load in enumerate(LOADS):
+            text, events, names = clear_deck(cell, cell_ports, definition, load, vdd)
+            fixed.append((("clear", index, tuple(events)),
+                          job(folder, corner, netlist, f"{cell}_clear_c{index}", text, names)))
     for pin, case in chosen.items():
         text, events, names = data_deck(cell, cell_ports, definition, case, vdd)
         fixed.append((("data", pin), job(folder, corner, netlist, f"{cell}_data_{pin}", text, names)))
@@ -730,6 +973,12 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
         passive += list(records.values())
         capacitance[pin] = charges
 
+    # CLEAR ARC
+    clear_arc = None
+    if clear:
+        clear_arc = clear_tables([(key[1], key[2], result) for key, result in done.items() if key[0] == "clear"],
+                                 vdd, static_current)
+
     # CONSTRAINTS
     # A hold must be met whether Q changes at the edge or keeps its level.
     kinds = {"setup": ("setup",), "hold": ("hold", "keep")}
@@ -742,6 +991,7 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
                 if not group:
                     raise SequentialError(f"{cell}: no {table} case of {pin} {'rising' if rises else 'falling'}")
                 groups[(table, pin, rises)] = group
+    groups.update(clear_groups(definition))
 
     def constraint_job(member, point, bracket, at):
         data_slew, clock_slew = CONSTRAINT_SLEWS[point[0]], CONSTRAINT_SLEWS[point[1]]
@@ -760,17 +1010,24 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
     # PULSE WIDTHS
     # Each pulse must store either level over the other, and the longer requirement is kept.
     def pulse_job(member, point, bracket, at):
-        text, names = search_deck(cell, cell_ports, definition, member.kind, None, CONSTRAINT_SLEWS[0],
-                                  CONSTRAINT_SLEWS[point], bracket, vdd, member.stored, at=at)
+        # The clear's pulse is on its own pin, so its slew goes in as the data slew.
+        slews = (CONSTRAINT_SLEWS[point], CONSTRAINT_SLEWS[0]) if member.kind == "clear" \
+            else (CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[point])
+        text, names = search_deck(cell, cell_ports, definition, member.kind, None, *slews, bracket, vdd,
+                                  member.stored, at=at)
         tag = f"{cell}_{member.name}_{point}{'' if at is None else '_at'}"
         return job(folder, corner, netlist, tag, text, names)
 
-    widths = group_requirements({kind: [Member(kind, stored=stored) for stored in (1, 0)] for kind in ("high", "low")},
-                                [tuple(range(len(CONSTRAINT_SLEWS)))], pulse_job,
+    pulse_groups = {kind: [Member(kind, stored=stored) for stored in (1, 0)] for kind in ("high", "low")}
+    if clear:
+        pulse_groups["clear"] = [Member("clear", stored=0)]
+    widths = group_requirements(pulse_groups, [tuple(range(len(CONSTRAINT_SLEWS)))], pulse_job,
                                 lambda member, done, point: pulse_bracket(ramp(CONSTRAINT_SLEWS[point])), run)
-    pulse = {kind: [widths[kind][index] for index in range(len(CONSTRAINT_SLEWS))] for kind in ("high", "low")}
+    pulse = {kind: [widths[kind][index] for index in range(len(CONSTRAINT_SLEWS))] for kind in pulse_groups}
 
     record = {"cell": cell, "sequential": True, "clock": clock, "output": output, "clock_to_q": tables,
               "passive": passive, "capacitance": capacitance, "leakage": leakage, "constraints": constraints,
               "pulse_width": pulse, "constraint_slews": list(CONSTRAINT_SLEWS)}
+    if clear:
+        record.update(clear=clear, clear_arc=clear_arc)
     return record, seconds

@@ -24,10 +24,20 @@ def delay(timing, name, second_index=SPECIFY_LOAD):
     return tables.lookup(first, second, values, SPECIFY_SLEW, second_index)
 
 
+def only_timing(cell, pin, related, kind, where):
+    timings = [timing for timing in cell.child("pin", pin).children("timing")
+               if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == kind]
+    if len(timings) != 1:
+        raise reader.ReadError(f"{where}: {len(timings)} {kind} timings from {related} to {pin}")
+    return timings[0]
+
+
 def flop_specify(definition, liberty):
-    """CLK to Q at the specify point, and each data pin's setup and hold there, the larger of its edges."""
+    """CLK to Q at the specify point, and each data pin's setup and hold there, the larger of its edges.
+    A clear adds its path to Q and its recovery and removal."""
     cell = liberty.child("cell", definition["cell"])
     clock, _ = edge(definition["ff"]["clocked_on"], "clocked_on")
+    clear = edge(definition["ff"]["clear"], "clear")[0] if "clear" in definition["ff"] else None
     lines = []
     for output in definition["outputs"]:
         timings = [timing for timing in cell.child("pin", output).children("timing")
@@ -36,8 +46,12 @@ def flop_specify(definition, liberty):
             raise reader.ReadError(f"{definition['cell']}: {len(timings)} timings from {clock} to {output}")
         lines.append(f"    ({clock} => {output}) = ({delay(timings[0], 'cell_rise'):.4f}, "
                      f"{delay(timings[0], 'cell_fall'):.4f});")
+        if clear:
+            # The clear only pulls Q low, so its fall delay stands for both edges of the path.
+            fall = delay(only_timing(cell, output, clear, "clear", definition["cell"]), "cell_fall")
+            lines.append(f"    ({clear} => {output}) = ({fall:.4f}, {fall:.4f});")
     for pin in definition["inputs"]:
-        if pin == clock:
+        if pin in (clock, clear):
             continue
         limits = {}
         for timing in cell.child("pin", pin).children("timing"):
@@ -50,6 +64,10 @@ def flop_specify(definition, liberty):
             raise reader.ReadError(f"{definition['cell']}: {pin} has no {' '.join(missing)}")
         lines.append(f"    $setuphold(posedge {clock}, {pin}, {limits['setup_rising']:.4f}, "
                      f"{limits['hold_rising']:.4f});")
+    if clear:
+        release = [delay(only_timing(cell, clear, clock, f"{kind}_rising", definition["cell"]),
+                         "rise_constraint", SPECIFY_SLEW) for kind in ("recovery", "removal")]
+        lines.append(f"    $recrem(posedge {clear}, posedge {clock}, {release[0]:.4f}, {release[1]:.4f});")
     return ["  specify"] + lines + ["  endspecify", ""]
 
 

@@ -114,7 +114,7 @@ Every side state is simulated at every grid point. States of one sense whose del
 
 ### Flip-flops
 
-char/sequential.py characterises a cell with an [ff] table on the same extracted netlist, at the same corners and thresholds, with Gear integration, since the trapezoidal rule stopped on the slowest CLK ramps. The Liberty writes it as the kit writes sg13g2_dfrbpq_1: an ff group, a non-unate rising_edge arc from CLK to Q, setup_rising and hold_rising on each data pin, and min_pulse_width on CLK.
+char/sequential.py characterises a cell with an [ff] table on the same extracted netlist, at the same corners and thresholds, with Gear integration, since the trapezoidal rule stopped on the slowest CLK ramps. The Liberty writes it as the kit writes sg13g2_dfrbpq_1: an ff group, a non-unate rising_edge arc from CLK to Q, setup_rising and hold_rising on each data pin, and min_pulse_width on CLK. A cell with a clear, such as ebp_xdfrbpq_1, also gets clear in its ff group, a positive-unate clear arc from RESET_B to Q, and recovery_rising, removal_rising and min_pulse_width on RESET_B. RESET_B is not a data pin, and every deck but its own holds it high.
 
 | figure | how it is measured |
 | --- | --- |
@@ -122,14 +122,17 @@ char/sequential.py characterises a cell with an [ff] table on the same extracted
 | internal energy | Q's from the storing rises, CLK's from the rise that keeps Q and from the falls, as for the combinational cells |
 | setup, hold | 3 x 3 on 0.0186, 0.51636 and 2.5074 ns of data and CLK slew, into 0.0234 pF. Setup is the smallest data-to-clock time, 50 % to 50 %, at which Q has crossed 50 % by 1.1 times the settled CLK to Q and ends within 0.1 VDD of its rail. Hold is the smallest time from the edge to a data edge at which the edge still stores the level before it, with Q changing at the edge and with Q at that level already. As in Liberty, the rise table of a hold is for data that rises after CLK. Each data pin's edge is taken in every side state of the other data pins that moves the next state, and the largest requirement is kept |
 | min_pulse_width | the narrowest CLK high or low pulse, 50 % to 50 %, that stores either level over the other by the same test, the longer of the two, at the three CLK slews. A pulse narrower than its ramps turns at the height they meet |
-| data-pin energy and capacitance | each data pin toggled at every slew while CLK holds low and then high, with Q still |
-| leakage | supply current 16 and 32 us after a CLK edge stored Q, in every input state with both stored levels. The reads must agree within 3 %, since a stack's middle node charges for microseconds |
+| data-pin energy and capacitance | each data pin toggled at every slew while CLK holds low and then high, with Q still. RESET_B is toggled the same way over a stored 0, with data that store 0 |
+| leakage | supply current 16 and 32 us after a CLK edge stored Q, in every input state with both stored levels, and with RESET_B low only 0 stored. The reads must agree within 3 %, since a stack's middle node charges for microseconds |
+| clear arc | Q falling from 1 as RESET_B falls, 7 x 7 on RESET_B slew and load. For each slew one transient stores 1 and clears it with CLK high, then stores 1 again and clears it with CLK low. Each point keeps the slower delay and slew of the two and their mean energy. RESET_B's rise leaves Q still, so the arc's rise power is 0 and that energy is in RESET_B's own internal power |
+| recovery, removal | 3 x 3 on RESET_B and CLK slew, on the setup grid and load. Recovery is the smallest time from RESET_B rising to the CLK edge at which the edge still stores 1 by the setup test. Removal is the smallest time from the edge to RESET_B rising at which Q stays at 0, judged as a hold that keeps its level. Each is taken in every data state that stores 1, and the largest requirement is kept. Both are rise tables, since RESET_B releases by rising |
+| min_pulse_width on RESET_B | the narrowest RESET_B low pulse, 50 % to 50 %, with CLK low, that clears a stored 1, with Q ending as near VSS as setup's test asks, at the three RESET_B slews |
 
 Each constraint search runs in one ngspice session. It measures the settled CLK to Q, checks that the bracket's upper end passes and its lower end fails, moves the bracket at most four times, and halves it to 1 ps. The first grid point starts from a wide bracket, and every other one from 0.05 ns either side of what its finished neighbours foretell. A bracket that never holds the answer stops the run with the deck's name, and nothing is written.
 
 Cases that share a table, its side states and for hold both Q changing and Q kept, are not all searched. At each grid point one is searched, the one with the largest requirement at the last point, and each other case runs once at its answer. A case that fails there is searched from that answer upwards, so the table keeps the largest requirement of all, as a search of each would give. The two stored levels of a pulse width are taken the same way.
 
-The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc. Only the cells in CHARACTERISED of the Makefile are characterised and get `--liberty`, and ebpcell/vlog.py fails when the Liberty lacks the cell. A sequential cell's model holds `reg IQ`, updated from next_state on the clock edge and cleared at once by clear, with `assign Q = IQ`. Its specify block has CLK to Q at the same point, and a `$setuphold` for each data pin with the larger of its two edges' requirements at 0.0966 ns of data and CLK slew.
+The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc. Only the cells in CHARACTERISED of the Makefile are characterised and get `--liberty`, and ebpcell/vlog.py fails when the Liberty lacks the cell. A sequential cell's model holds `reg IQ`, updated from next_state on the clock edge and cleared at once by clear, with `assign Q = IQ`. Its specify block has CLK to Q at the same point, and a `$setuphold` for each data pin with the larger of its two edges' requirements at 0.0966 ns of data and CLK slew. A cell with a clear adds `(RESET_B => Q)` with the clear arc's fall delay for both edges, and a `$recrem` with recovery and removal at the same slews.
 
 doc/comparison.rst sets ebp_xor2_1 and ebp_mux2_1 beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, and ebp_ser2_1 beside sg13g2_mux2_1 + sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1, each comparison simulated by the same decks in one run. `make compare` extracts the cells it needs and runs both, char.compare and char.compare_slice. The second runs the sizing benches of ebp_ser2_1 and benches/ser_energy.sp and ser_leakage.sp on the extracted netlists, and fails when signoff/pending disagrees with the targets that the slice misses.
 
