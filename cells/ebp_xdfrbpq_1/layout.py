@@ -22,16 +22,16 @@ XNOR = {
     "G0": {"wn": 0.30, "wp": 0.30},  # XMNG0, XMPG0: passes bn
     "G1": {"wn": 0.30, "wp": 0.30},  # XMNG1, XMPG1: passes bb
 }
-CLOCK = {"CLK.n": 0.50, "CLK.p": 0.30,  # XMNC, XMPC
+CLOCK = {"CLK.n": 0.58, "CLK.p": 0.30,  # XMNC, XMPC
          "G.n": 0.30, "G.p": 0.64}  # XMNCC, XMPCC
 MASTER = {"T.n": 0.30, "T.p": 0.30,  # XMNMT, XMPMT
-          "I.n": 0.58, "I.p": 0.64,  # XMNMI, XMPMI
+          "I.n": 0.58, "I.p": 0.97,  # XMNMI, XMPMI
           "F.n": 0.30, "F.p": 0.30,  # XMNMC, XMPMC
           "B.n": 0.30, "B.p": 0.30,  # XMNMF, XMPMF
           "R.n": 0.30, "R.p": 0.30}  # XMNMR, XMPMR
 SLAVE = {"T.n": 0.58, "T.p": 0.64,  # XMNST, XMPST
-         "SI.n": 0.80, "SI.p": 0.80,  # XMNSI, XMPSI
-         "SR.n": 0.80, "SR.p": 0.30,  # XMNSR, XMPSR
+         "SI.n": 0.58, "SI.p": 0.80,  # XMNSI, XMPSI
+         "SR.n": 0.58, "SR.p": 0.30,  # XMNSR, XMPSR
          "F.n": 0.30, "F.p": 0.30,  # XMNSC, XMPSC
          "B.n": 0.30, "B.p": 0.30}  # XMNSF, XMPSF
 OUTPUT = {"wn": 0.58, "wp": 0.97}  # XMNQ, XMPQ
