@@ -9,9 +9,7 @@ from ebp.frame import (CONT, LANE, LEVEL1, LEVEL2, LEVEL3, POLY_MID, ROW_HEIGHT,
                        TRACK_HIGH, TRACK_LOW)
 from ebp.rules import RULES as R  # noqa: E402
 
-# SIZES, in um, as the schematic gives them, by device (XM... in the comments). The slave's NAND2
-# is drawn in two fingers of half these widths, since its nMOS are wider than the nMOS row, so
-# its four widths must be whole multiples of 10 nm.
+# SIZES, in um, as the schematic gives them, by device (XM... in the comments), one finger each.
 LENGTH = 0.13
 INPUT = {
     "A": {"wn": 0.30, "wp": 0.30},  # XMNA, XMPA
@@ -58,13 +56,6 @@ def w(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def half(value):
-    finger = round(value / 2 / R.grid) * R.grid
-    if abs(2 * finger - value) > 1e-9:
-        raise ValueError(f"a width of {value:g} um does not split into two fingers on the {R.grid:g} um grid")
-    return finger
-
-
 def clear_of(activ_edge):
     """Centre of a GatPoly line that keeps Gat.d from an Activ edge to its left."""
     return activ_edge + R.Gat_d + POLY_HALF
@@ -79,13 +70,13 @@ def master_rows(fb, br):
 
 
 def slave_rows():
-    """The slave latch, its forward NAND2 in two fingers, and the output inverter, as one chain."""
-    s, o = SLAVE, OUTPUT
-    sin, srn, sip, srp = half(s["SI.n"]), half(s["SR.n"]), half(s["SI.p"]), half(s["SR.p"])
-    return {"n": f"mb T.n:{w(s['T.n'])} sa F.n:{w(s['F.n'])} ~0.35 B:{w(s['B.n'])} VSS SR1:{w(srn)} srn "
-                 f"SI1:{w(sin)} sb SI2:{w(sin)} srn2 SR2:{w(srn)} VSS0 Q:{w(o['wn'])} Qy",
-            "p": f"mb T.p:{w(s['T.p'])} sa F.p:{w(s['F.p'])} ~0.35 B:{w(s['B.p'])} VDD SR1:{w(srp)} sb "
-                 f"SI1:{w(sip)} VDD2 SI2:{w(sip)} sb2 SR2:{w(srp)} VDD0 Q:{w(o['wp'])} Qy"}
+    """The slave latch and its forward NAND2 as one chain: its TG, the clocked device of the feedback,
+    the feedback's sb device, and the NAND2's RESET_B and sa devices."""
+    s = SLAVE
+    return {"n": f"mb T.n:{w(s['T.n'])} sa F.n:{w(s['F.n'])} ~0.35 B:{w(s['B.n'])} VSS SR:{w(s['SR.n'])} ~ "
+                 f"SI:{w(s['SI.n'])} sb",
+            "p": f"mb T.p:{w(s['T.p'])} sa F.p:{w(s['F.p'])} ~0.35 B:{w(s['B.p'])} VDD SR:{w(s['SR.p'])} sb "
+                 f"SI:{w(s['SI.p'])} VDD0"}
 
 
 def clock_rows():
@@ -126,16 +117,20 @@ def build():
     g1 = {"A.n": u["bb.n"], "A.p": u["bb.p"], "C": u["C1"], "CB": u["CB1"]}
     a0, a1 = g0["A.n"].x, g1["A.n"].x
 
-    # INPUT A
-    high = a0 + PITCH
-    low = a1 - PITCH
-    cell.gate_contact(g0["CB"], "L3", x=high)
-    cell.gate_contact(g1["C"], "L1", x=low)
-    cell.riser(high, LEVEL1, LEVEL3 + CONT)
-    cell.level_wire("L1", high - HALF, low)
+    # INPUT A: a bar at L3 across the shared rail diffusion, GatPoly at L3 from the A inverter's gate
+    # to the first TG's pMOS, and the lane along the lower VSS rail to the second TG's nMOS, so that
+    # the channel between the TGs is free for x's riser.
+    bar = (e["Y.n"].x + HALF + R.M1_b, s["Y.n"].x - HALF - R.M1_b)
+    a_contact = s["Y.n"].x - HALF - R.M1_b - HALF
+    cell.gate_contact(s["A"], "L3", x=a_contact)
+    cell.wiring.metal(bar[0], LEVEL3 - ENDCAP, bar[1], LEVEL3 + CONT + ENDCAP)
+    cell.pin("A", bar[0], LEVEL3 - ENDCAP, bar[1], LEVEL3 + CONT + ENDCAP)
     line = LEVEL3 + HALF - POLY_HALF
-    cell.poly(s["A"].x0, line, high + HALF + PAD, line + R.Gat_a)
-    cell.pin("A", high - HALF, LEVEL1, high + HALF, LEVEL3 + CONT)
+    cell.poly(s["A"].x0, line, g0["CB"].x1, line + R.Gat_a)
+    cell.poly(g0["CB"].x0, line, g0["CB"].x1, g0["CB"].y0)
+    cell.to_lane(s["A"])
+    cell.to_lane(g1["C"])
+    cell.lane(s["A"].x0, g1["C"].x1)
 
     # INVERSE AN
     cell.poly_contact(sn_contact, sn_y)
@@ -146,7 +141,6 @@ def build():
     cell.poly(c2.x0, POLY_MID, c2.x1, c2.y0)
 
     # INPUT B, a bar at L1 across the shared rail diffusion
-    bar = (e["Y.n"].x + HALF + R.M1_b, s["Y.n"].x - HALF - R.M1_b)
     cell.gate_contact(e["A"], "L1", x=e["A"].x + RISER_SHIFT)
     cell.wiring.metal(bar[0], LEVEL1 - ENDCAP, bar[1], LEVEL1 + CONT + ENDCAP)
     cell.pin("B", bar[0], LEVEL1 - ENDCAP, bar[1], LEVEL1 + CONT + ENDCAP)
@@ -182,34 +176,32 @@ def build():
     cell.poly(d1_x - POLY_HALF, LEVEL2, d1_x + POLY_HALF, LANE_D1 + R.Gat_a)
     cell.shared.box("GatPoly", bb_x - POLY_HALF, LANE_D1, bb_x + POLY_HALF, top - TRACK_HIGH[0])
 
-    # NODE X, TO THE MASTER ON THE UPPER TRACK
-    # x's lower track ends at a riser right of bb's landing, and only its upper track goes on,
-    # so that the lower track stays free for RESET_B.
+    # NODE X, joined between the TGs and on to the master along the upper track, so that the lower
+    # track stays free for RESET_B.
     m = g0["B.n"].x
-    cell.diff_riser(g0["B.n"], TRACK_LOW[0], endcap="horizontal")
-    cell.diff_riser(g0["B.p"], TRACK_HIGH[1], endcap="horizontal")
-    riser_x = d1_x + HALF + R.M1_b + HALF
-    cell.track("low", m - HALF, riser_x + HALF)
-    cell.riser(riser_x, TRACK_LOW[0], TRACK_HIGH[1])
+    cell.riser(m, g0["B.n"].y - ENDCAP, TRACK_HIGH[1])
 
     # LATCH POSITIONS
     # The slave stands over the master with its F over the master's T and its T over the master's
-    # F. Its SR1 column comes down across the VDD rail to RESET_B's contact on the lower track,
+    # F. Its SR column comes down across the VDD rail to RESET_B's contact on the lower track,
     # right of x's riser; cp's column stands right of it, clear of the master's x end.
     slave_plan = plan("chain", l=l, **slave_rows())
     v_local = slave_plan.terminals
-    sr1_back = v_local["SR1"].x - v_local["F.n"].x
+    sr_back = v_local["SR"].x - v_local["F.n"].x
     probe = plan("chain", l=l, **master_rows(R.Gat_b, R.Gat_b))
     x_end = probe.terminals["T.n"].x - probe.extent()[0]
-    # RESET_B's pad clears x's riser, and cp's lane clears RESET_B's pad.
-    reset_least = riser_x + HALF + R.M1_b + WIDE
+    # RESET_B's column clears bb's landing, and cp's lane clears RESET_B's pad.
+    reset_least = d1_x + HALF + PAD + R.Gat_b + POLY_HALF
     lane_gap = HALF + PAD + R.Gat_b + POLY_HALF
     column_gap = POLY_HALF + R.Gat_d + x_end
-    x_t = max(reset_least + sr1_back, reset_least + lane_gap + column_gap)
-    # the slave's left end stays clear of the B' inverter
+    x_t = max(reset_least + sr_back, reset_least + lane_gap + column_gap)
+    # the slave's left end and the output inverter stay clear of the B' inverter and bb's contact
+    q_plan = plan("inverter", l=l, **OUTPUT)
+    q_span = q_plan.extent()[1] - q_plan.extent()[0]
     slave_left = x_t - (v_local["F.n"].x - slave_plan.extent()[0])
-    x_t += max(0.0, bb_inv.extent()[1] + R.Act_b - slave_left)
-    reset_x = x_t - sr1_back
+    q_least = max(bb_inv.extent()[1] + R.Act_b, bb_x + HALF + PAD + R.Gat_d)
+    x_t += max(0.0, q_least + q_span + R.Act_b - slave_left)
+    reset_x = x_t - sr_back
     cp_x = x_t - column_gap
     if cp_x < reset_x + lane_gap - 1e-9:
         raise ValueError("cp's column does not fit between RESET_B's and the master")
@@ -229,9 +221,8 @@ def build():
     master = cell.place("chain", x_t - m_plan.terminals["T.n"].x, l=l, **rows)
     t = master.terminals
     x_f = t["F.n"].x
-    # x on the upper track: from the TGs' node to x's riser, and from there to the master's TG
-    cell.track("high", m - HALF, riser_x + HALF)
-    cell.track("high", riser_x - HALF, t["x.n"].x + HALF)
+    # x on the upper track, from the TGs' node to the master's TG
+    cell.track("high", m - HALF, t["x.n"].x + HALF)
     cell.riser(t["x.n"].x, t["x.n"].y - ENDCAP, TRACK_HIGH[1])
     cell.to_rail(t["VSS.n"])
     cell.to_rail(t["VDD.p"], endcap="horizontal")
@@ -250,7 +241,7 @@ def build():
         cell.diff_riser(t[name], LEVEL3)
     cell.level_wire("L3", t["mfp.p"].x - HALF, t["mfq.p"].x + HALF)
 
-    # RESET_B: the lower track from the SR1 column to a contact on the master's R
+    # RESET_B: the lower track from the SR column to a contact on the master's R
     r_contact = t["VSS.n"].x - HALF - R.M1_b - WIDE
     cell.track_contact(t["R"], "low", x=r_contact)
     cell.poly_contact(reset_x, TRACK_LOW[0], endcap="horizontal")
@@ -275,44 +266,33 @@ def build():
     v = slave.terminals
     up.to_rail(v["VSS.n"])
     up.to_rail(v["VDD.p"], endcap="horizontal")
-    up.to_rail(v["VSS0.n"], endcap="horizontal")
     up.to_rail(v["VDD0.p"], endcap="horizontal")
-    up.to_rail(v["VDD2.p"], endcap="horizontal")
     cell.cross(t["T.p"].x0, t["T.p"].x1, t["T.p"].y1, v["F.p"].y1)
     cell.cross(t["F.p"].x0, t["F.p"].x1, t["F.p"].y1, v["T.p"].y1)
     up.join(v["sa.n"], v["sa.p"])
 
-    # sa to both SI fingers at L1 (joined by GatPoly at POLY_MID), sb on L3 from the NAND2's three
-    # contacts to the feedback's B and the output inverter.
+    # OUTPUT INVERTER, mirrored left of the slave, so that its gate faces the NAND2's sb
+    output = up.place("inverter", slave.extent()[0] - R.Act_b, mirror_axis=0.0, l=l, **OUTPUT)
+    o = output.terminals
+    up.to_rail(o["VSS"], endcap="horizontal")
+    up.to_rail(o["VDD"], endcap="horizontal")
+    up.join(o["Y.n"], o["Y.p"])
+    up.pin("Q", o["Y.n"].x - HALF, LEVEL1, o["Y.n"].x + HALF, LEVEL3 + CONT)
+
+    # sa to the NAND2's SI at L1, sb on L3 from the NAND2's two contacts to the feedback's B and the
+    # output inverter.
     sa_contact = v["sb.n"].x + HALF + R.M1_b + HALF
-    up.gate_contact(v["SI1"], "L1", x=sa_contact)
+    up.gate_contact(v["SI"], "L1", x=sa_contact)
     up.level_wire("L1", sa_contact, v["sa.n"].x + HALF)
-    up.poly(v["SI2"].x0, POLY_MID, v["SI1"].x1, POLY_MID + R.Gat_a)
-    for name in ("SI1", "SI2"):
-        g = v[name]
-        up.poly(g.x0, min(g.y1, POLY_MID), g.x1, max(g.y0, POLY_MID + R.Gat_a))
     up.diff_riser(v["sb.n"], LEVEL3 + CONT)
     up.diff_riser(v["sb.p"], LEVEL3)
-    up.diff_riser(v["sb2.p"], LEVEL3)
-    q_contact = v["Qy.n"].x + HALF + R.M1_b + WIDE
+    q_contact = o["Y.n"].x + HALF + R.M1_b + WIDE
     sb_contact = v["B"].x - COLUMN_SHIFT
-    up.gate_contact(v["Q"], "L3", x=q_contact, endcap="horizontal")
+    up.gate_contact(o["A"], "L3", x=q_contact, endcap="horizontal")
     up.gate_contact(v["B"], "L3", x=sb_contact, endcap="horizontal")
     up.level_wire("L3", q_contact, sb_contact)
-    # srn is srn2 again, along the upper row's lower track
-    for name in ("srn.n", "srn2.n"):
-        up.diff_riser(v[name], TRACK_LOW[0], endcap="horizontal")
-    up.track("low", v["srn2.n"].x - HALF, v["srn.n"].x + HALF)
-    # the two SR fingers, joined by a lane above the pMOS, SR1 down across the VDD rail
-    for name in ("SR1", "SR2"):
-        g = v[name]
-        up.poly(g.x0, g.y1, g.x1, LANE_D0 + R.Gat_a)
-    up.poly(v["SR2"].x0, LANE_D0, v["SR1"].x1, LANE_D0 + R.Gat_a)
-    cell.cross(reset_x - POLY_HALF, reset_x + POLY_HALF, TRACK_LOW[0], v["SR1"].y1)
-
-    # OUTPUT
-    up.join(v["Qy.n"], v["Qy.p"])
-    up.pin("Q", v["Qy.n"].x - HALF, LEVEL1, v["Qy.n"].x + HALF, LEVEL3 + CONT)
+    # RESET_B: the NAND2's SR comes down across the VDD rail to its contact on the lower track.
+    cell.cross(reset_x - POLY_HALF, reset_x + POLY_HALF, TRACK_LOW[0], v["SR"].y1)
 
     # Slave clocks: cp from F's pMOS to T's nMOS under the sa riser, and on along the lane by the
     # upper VSS rail; cn from F's nMOS and T's pMOS along the upper row's two tracks.
