@@ -5,7 +5,7 @@ export PDK_ROOT
 
 CELLS := ebp_xor2_1 ebp_mux2_1 ebp_ser2_1 ebp_xdfrbpq_1
 # Cells with a Liberty, whose models take their specify delays from it
-CHARACTERISED := ebp_xor2_1 ebp_mux2_1 ebp_ser2_1
+CHARACTERISED := ebp_xor2_1 ebp_mux2_1 ebp_ser2_1 ebp_xdfrbpq_1
 BENCH_KIT_CELLS := sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1 sg13g2_buf_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C

@@ -10,7 +10,8 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parents[1]
-WORKERS_MAX = 4
+# The corners run one after another, so one corner's runs may take every core of an 8-core host.
+WORKERS_MAX = 8
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*)$")

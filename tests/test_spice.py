@@ -95,8 +95,8 @@ def test_every_worker_runs_one_thread(fake_ngspice, tmp_path):
 
 def test_workers_are_capped(fake_ngspice, tmp_path):
     fake_ngspice("good.out")
-    with pytest.raises(spice.SpiceError, match="workers is 1 to 4"):
-        spice.Runner(tmp_path / "runs", workers=5)
+    with pytest.raises(spice.SpiceError, match="workers is 1 to 8"):
+        spice.Runner(tmp_path / "runs", workers=9)
 
 
 # NETLISTS

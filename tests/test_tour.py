@@ -120,9 +120,12 @@ def test_block_holds_every_row_cell_between_flops(tmp_path):
     target = tmp_path / "tour.v"
     assert generate.main(["--out", str(target)]) == 0
     text = target.read_text()
-    for cell in ("ebp_xor2_1", "ebp_mux2_1", "ebp_ser2_1"):
+    cells, _ = generate.row_cells(ROOT / "signoff/ebpcell.toml")
+    assert "ebp_xdfrbpq_1" in cells
+    for cell in cells:
         assert text.count(f"  {cell} {cell}_") == generate.COPIES
-    assert text.count(f"  {generate.FLOP} flop_") == 3 + 3 * generate.COPIES
+    assert text.count(f"  {generate.FLOP} flop_") == 3 + len(cells) * generate.COPIES
+    assert text.count(".RESET_B(rst_n)") == text.count(f"  {generate.FLOP} flop_") + generate.COPIES
     assert ".Q(dout)" in text and ".D(din)" in text
     slices = re.findall(r"^  ebp_ser2_1 ebp_ser2_1_\d \(.*\.CLK\(clk\), \.Q\(d\[(\d+)\]\)\);$", text, re.M)
     assert len(slices) == generate.COPIES

@@ -3,8 +3,8 @@ module tour (clk, rst_n, din, dout);
   input clk, rst_n, din;
   output dout;
 
-  wire [13:0] q;
-  wire [14:3] d;
+  wire [17:0] q;
+  wire [18:3] d;
 
   // LEAD FLOPS
   sg13g2_dfrbpq_1 flop_0 (.CLK(clk), .RESET_B(rst_n), .D(din), .Q(q[0]));
@@ -57,6 +57,22 @@ module tour (clk, rst_n, din, dout);
 
   // EBP_SER2_1 COPY 3
   ebp_ser2_1 ebp_ser2_1_3 (.D0(q[13]), .D1(q[12]), .S(q[11]), .CLK(clk), .Q(d[14]));
-  sg13g2_dfrbpq_1 flop_14 (.CLK(clk), .RESET_B(rst_n), .D(d[14]), .Q(dout));
+  sg13g2_dfrbpq_1 flop_14 (.CLK(clk), .RESET_B(rst_n), .D(d[14]), .Q(q[14]));
+
+  // EBP_XDFRBPQ_1 COPY 0
+  ebp_xdfrbpq_1 ebp_xdfrbpq_1_0 (.A(q[14]), .B(q[13]), .CLK(clk), .RESET_B(rst_n), .Q(d[15]));
+  sg13g2_dfrbpq_1 flop_15 (.CLK(clk), .RESET_B(rst_n), .D(d[15]), .Q(q[15]));
+
+  // EBP_XDFRBPQ_1 COPY 1
+  ebp_xdfrbpq_1 ebp_xdfrbpq_1_1 (.A(q[15]), .B(q[14]), .CLK(clk), .RESET_B(rst_n), .Q(d[16]));
+  sg13g2_dfrbpq_1 flop_16 (.CLK(clk), .RESET_B(rst_n), .D(d[16]), .Q(q[16]));
+
+  // EBP_XDFRBPQ_1 COPY 2
+  ebp_xdfrbpq_1 ebp_xdfrbpq_1_2 (.A(q[16]), .B(q[15]), .CLK(clk), .RESET_B(rst_n), .Q(d[17]));
+  sg13g2_dfrbpq_1 flop_17 (.CLK(clk), .RESET_B(rst_n), .D(d[17]), .Q(q[17]));
+
+  // EBP_XDFRBPQ_1 COPY 3
+  ebp_xdfrbpq_1 ebp_xdfrbpq_1_3 (.A(q[17]), .B(q[16]), .CLK(clk), .RESET_B(rst_n), .Q(d[18]));
+  sg13g2_dfrbpq_1 flop_18 (.CLK(clk), .RESET_B(rst_n), .D(d[18]), .Q(dout));
 
 endmodule

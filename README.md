@@ -20,10 +20,13 @@ After a change to a cell, `make update` copies the rebuilt LEF, Liberty and Veri
 | ebp_xor2_1 | X = A ^ B | 9 | 3.84 | sg13g2_xor2_1 | 10 | 3.84 | neither |
 | ebp_mux2_1 | X = S ? A1 : A0 | 10 | 4.32 | sg13g2_mux2_1 | 12 | 4.80 | the kit's |
 | ebp_ser2_1 | Q <= S ? D1 : D0 on CLK rise | 32 | 6.72 on ebp_dh (50.80 um2) | sg13g2_mux2_1 + sg13g2_dfrbpq_1 | 44 | 17.76 on CoreSite (67.13 um2) | the kit pair |
+| ebp_xdfrbpq_1 | Q <= A ^ B on CLK rise, RESET_B low clears Q | 36 | 7.68 on ebp_dh (58.06 um2) | sg13g2_xor2_1 + sg13g2_dfrbpq_1 | 42 | 16.80 on CoreSite (63.50 um2) | the kit pair |
 
 ebp_xor2_1 is the pass-transistor XNOR of the hybrid full-adder paper's Module 1 with a restoring inverter and a keeper, plus a two-device nMOS stack from X to VSS that pulls X low when A = B = 1. cells/ebp_xor2_1/sizing holds the sweep that chose its sizes and a report of the runs.
 
 ebp_ser2_1 (Q <= S ? D1 : D0 on CLK rise, no reset) is the first double-height slice: the inverters on S, D0 and D1, the select gates, the CLK inverters, a TG master-slave flip-flop with clocked feedback and the output inverter. Its schematic, definition, layout and sizing are in cells/ebp_ser2_1/, and the note Floorplan of ebp_ser2_1 there describes how the rows are used. Its Liberty, Verilog model and place in the tour are as for the other cells, with the flip-flop's tables described under Liberty.
+
+ebp_xdfrbpq_1 (Q <= A ^ B on CLK rise, RESET_B low clears Q) is the second slice: an A inverter, two B inverters in series, two transmission gates steered by A that pass B' or B'' to node x, the CLK inverters, a master latch whose feedback is a clocked NAND2 on RESET_B, a slave latch whose forward stage is a NAND2 on RESET_B, and the output inverter. The master is forced only while CLK is high and the slave's NAND2 holds Q at 0 for either CLK level, so Q stays 0 when RESET_B is released with CLK high. Its files are in cells/ebp_xdfrbpq_1/, with the note Floorplan of ebp_xdfrbpq_1 and the sizing report.
 
 Open items stand in signoff/pending.
 
