@@ -93,14 +93,15 @@ $(KIT_EXTRACTED):
 	$(SIGNOFF) extract signoff/ebpcell.toml $(notdir $(basename $@))
 
 # COMPARISON
-# doc/comparison.rst from two runs, char.compare for the row cells and char.compare_slice for
-# ebp_ser2_1, each in a folder of its own.
+# doc/comparison.rst from three runs, char.compare for the row cells, char.compare_slice for
+# ebp_ser2_1 and char.compare_xdff for ebp_xdfrbpq_1, each in a folder of its own.
 COMPARE_KIT_EXTRACTED := $(BUILD)/extracted/sg13g2_dfrbpq_1.spice $(BUILD)/extracted/sg13g2_sdfrbpq_1.spice
 .PHONY: compare
 
 compare: $(EXTRACTED) $(KIT_EXTRACTED) $(COMPARE_KIT_EXTRACTED) | $(VENV)/ready
 	$(PYTHON) -m char.compare --out doc/comparison.rst --run $(BUILD)/compare
 	$(PYTHON) -m char.compare_slice --out doc/comparison.rst --run $(BUILD)/compare_slice
+	$(PYTHON) -m char.compare_xdff --out doc/comparison.rst --run $(BUILD)/compare_xdff
 
 $(COMPARE_KIT_EXTRACTED):
 	$(SIGNOFF) extract signoff/ebpcell.toml $(notdir $(basename $@))

@@ -35,7 +35,6 @@ SCAN_PINS = {"D0": "D", "D1": "SCD", "S": "SCE"}
 
 # TARGETS
 GOAL = "plan:goal:ebp_ser2_1."
-WIDTH_FIGURE = "ebp_ser2_1.width_um"
 WIDTH_KEY = "ebpcell:goals:ebp_ser2_1.width_um"
 
 # LEAKAGE WALK
@@ -70,14 +69,14 @@ sizing = load_sizing()
 
 
 # FILES
-def netlists(folder):
+def netlists(folder, names=NETLISTS, wrappers=WRAPPERS):
     found = []
-    for cell in NETLISTS:
+    for cell in names:
         path = Path(folder) / f"{cell}.spice"
         if not path.is_file():
             raise CompareError(f"no extracted netlist {path}; run signoff extract signoff/ebpcell.toml {cell}")
         found.append(path)
-    return tuple(found) + (WRAPPERS,)
+    return tuple(found) + (wrappers,)
 
 
 def areas(lefs):
@@ -87,18 +86,19 @@ def areas(lefs):
             "scan": lef_area(kit, SCAN)}
 
 
-def area_goal(limits=LIMITS):
+def area_goal(limits=LIMITS, cell=CELL):
     """The width goal of the limits file as an area in um2, from its figure's definition as area over height."""
+    figure = f"{cell}.width_um"
     try:
         data = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CompareError(f"cannot read the goals of {limits}: {error}") from error
-    goals = [goal for goal in data.get("goal", []) if goal.get("figure") == WIDTH_FIGURE]
+    goals = [goal for goal in data.get("goal", []) if goal.get("figure") == figure]
     if len(goals) != 1 or "max" not in goals[0]:
-        raise CompareError(f"{limits} needs one [[goal]] on {WIDTH_FIGURE} with a max")
-    height = re.fullmatch(rf"\s*{CELL}\.area_um2\s*/\s*([\d.]+)\s*", str(goals[0].get("value", "")))
+        raise CompareError(f"{limits} needs one [[goal]] on {figure} with a max")
+    height = re.fullmatch(rf"\s*{cell}\.area_um2\s*/\s*([\d.]+)\s*", str(goals[0].get("value", "")))
     if not height:
-        raise CompareError(f"{limits}: {WIDTH_FIGURE} is not {CELL}.area_um2 over a height")
+        raise CompareError(f"{limits}: {figure} is not {cell}.area_um2 over a height")
     return float(goals[0]["max"]) * float(height.group(1))
 
 
@@ -151,22 +151,23 @@ def stored(state):
     return d1 if s else d0
 
 
-def walk_q(number):
+def walk_q(number, walk=WALK, store=stored):
     """Q at reading number of the walk: with CLK low the level stored by the block before, then the block's."""
     block = number // 2
     if number % 2:
-        return stored(WALK[block])
-    return stored(WALK[block - 1]) if block else 0
+        return store(walk[block])
+    return store(walk[block - 1]) if block else 0
 
 
-def leakage(figures, side, vdd):
+def leakage(figures, side, vdd, sides=SIDES, walk=WALK, store=stored):
     """Mean supply power in pW over the walk's readings, each with Q as stored and its current settled."""
     powers = []
-    for number in range(READINGS):
-        where = f"{SIDES[side]}: reading {number}"
+    for number in range(2 * len(walk)):
+        where = f"{sides[side]}: reading {number}"
         value = figures[f"q_{side}_{number}"]
-        if not near(value, walk_q(number), vdd):
-            raise CompareError(f"{where}: Q at {value / vdd:.2f} VDD where it should hold {walk_q(number)}")
+        level = walk_q(number, walk, store)
+        if not near(value, level, vdd):
+            raise CompareError(f"{where}: Q at {value / vdd:.2f} VDD where it should hold {level}")
         late, early = -figures[f"i_{side}_{number}"], -figures[f"early_{side}_{number}"]
         if not late > 0:
             raise CompareError(f"{where}: the supply delivers {late:.3g} A")
@@ -198,19 +199,19 @@ EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 # Rows of the sizing tool's target table, with their pending key, label and unit
 ROWS = (
     (r"CLK to Q (?P<edge>rise|fall)", "clk_to_q", "CLK to Q, Q {edge}", "ns"),
-    (r"(?P<pin>D0|D1|S) (?P<edge>rise|fall) setup \+ CLK to Q", "setup_{pin}", "Setup + CLK to Q, {PIN} {edge}", "ns"),
-    (r"(?P<pin>D0|D1|S) (?P<edge>rise|fall) hold", "hold_{pin}", "Hold, {PIN} {edge}", "ns"),
+    (r"(?P<pin>{pins}) (?P<edge>rise|fall) setup \+ CLK to Q", "setup_{pin}", "Setup + CLK to Q, {PIN} {edge}", "ns"),
+    (r"(?P<pin>{pins}) (?P<edge>rise|fall) hold", "hold_{pin}", "Hold, {PIN} {edge}", "ns"),
     (r"CLK capacitance (?P<edge>rise|fall)", "clk_capacitance", "CLK capacitance, CLK {edge}", "pF"),
 )
 
 
-def described(figure):
+def described(figure, goal=GOAL, pins=("D0", "D1", "S")):
     """Pending key, label and unit of a row of the sizing tool's target table."""
     for pattern, key, label, unit in ROWS:
-        match = re.fullmatch(pattern, figure)
+        match = re.fullmatch(pattern.format(pins="|".join(pins)), figure)
         if match:
             pin, edge = match.groupdict().get("pin", ""), match["edge"]
-            return (f"{GOAL}{key.format(pin=pin.lower())}_{edge}", label.format(PIN=pin, edge=EDGE_WORDS[edge]),
+            return (f"{goal}{key.format(pin=pin.lower())}_{edge}", label.format(PIN=pin, edge=EDGE_WORDS[edge]),
                     unit)
     raise CompareError(f"no label for the target row {figure!r}")
 
@@ -315,16 +316,16 @@ def block(command, run, lines, tally):
     return "\n".join(text)
 
 
-def fill(path, text):
+def fill(path, text, begin=BEGIN, end=END):
     """The document with the text between its markers replaced."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"no document {path}")
     lines = path.read_text().splitlines()
-    begins = [number for number, line in enumerate(lines) if line.strip() == BEGIN]
-    ends = [number for number, line in enumerate(lines) if line.strip() == END]
+    begins = [number for number, line in enumerate(lines) if line.strip() == begin]
+    ends = [number for number, line in enumerate(lines) if line.strip() == end]
     if len(begins) != 1 or len(ends) != 1 or begins[0] > ends[0]:
-        raise CompareError(f"{path} needs one '{BEGIN}' line and, after it, one '{END}' line")
+        raise CompareError(f"{path} needs one '{begin}' line and, after it, one '{end}' line")
     return "\n".join(lines[:begins[0]] + text.splitlines() + lines[ends[0] + 1:]) + "\n"
 
 
