@@ -21,8 +21,9 @@ BRACKET_NS = 0.05
 DAMPING = 0.5
 WIDENINGS = 4
 FIRST_BRACKET = {"setup": (-0.2, 0.6), "hold": (-0.6, 0.2), "keep": (-0.6, 0.2),
-                 "recovery": (-0.2, 0.6), "removal": (-0.6, 0.2),
-                 "high": (0.05, 0.45), "low": (0.05, 0.45), "clear": (0.05, 0.45)}
+                 "recovery": (-0.2, 0.6), "removal": (-0.6, 0.2), "recovery_held": (-0.2, 0.6),
+                 "removal_held": (-0.6, 0.2), "high": (0.05, 0.45), "low": (0.05, 0.45), "clear": (0.05, 0.45),
+                 "clear_high": (0.05, 0.45)}
 MAX_STEP_PS = 10
 # Leakage reads, and the share by which they may differ
 LEAKAGE_US = (16, 32)
@@ -247,10 +248,11 @@ def clear_case(definition, levels):
     return Case(clear_pin(definition), True, State(tuple((pin, levels[pin]) for pin in pins)), 1)
 
 
-def clear_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
+def clear_timeline(definition, kind, case, clock_ramp, data_ramp, vdd, held=False):
     """For recovery, the clear pin rises tdata before the CLK edge, and the edge must store 1. For
     removal, it rises tdata after the edge, and Q must stay 0. A fast CLK pulse under the clear comes
-    first, as a clock that runs through a reset gives."""
+    first, as a clock that runs through a reset gives. Held, the clear and a low CLK stand from the
+    start instead, as after power-up, which leaves the latches' stack nodes otherwise charged."""
     clock = clock_pin(definition)
     store = 0.1 + STORE_RAMP / 2
     fall = store + STORE_RAMP + QUIET_NS
@@ -266,17 +268,19 @@ def clear_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
         points = [(0, 0), ("edge+tdata-dramp/2", 0), ("edge+tdata+dramp/2", vdd)]
         settled = stop - edge_time + data_ramp
         stored, check = 0, edge_time + clock_ramp / 2 + SETTLE_NS / 2
-    sources = [pwl(clock, clock.lower(), [(0, 0), (store - STORE_RAMP / 2, 0), (store + STORE_RAMP / 2, vdd),
-                                          (fall - STORE_RAMP / 2, vdd), (fall + STORE_RAMP / 2, 0),
-                                          (edge_time - clock_ramp / 2, 0), (edge_time + clock_ramp / 2, vdd)]),
+    first = [] if held else [(store - STORE_RAMP / 2, 0), (store + STORE_RAMP / 2, vdd),
+                             (fall - STORE_RAMP / 2, vdd), (fall + STORE_RAMP / 2, 0)]
+    sources = [pwl(clock, clock.lower(), [(0, 0), *first, (edge_time - clock_ramp / 2, 0),
+                                          (edge_time + clock_ramp / 2, vdd)]),
                pwl(case.pin, case.pin.lower(), points)]
     sources += [f"V{pin} {pin.lower()} 0 {vdd if level else 0:g}" for pin, level in case.state.levels]
     return Timeline(sources, edge_time, stop, settled, stored, check)
 
 
-def clear_pulse_timeline(definition, pulse_ramp, vdd):
-    """A low pulse of the clear pin, tdata wide from 50 % to 50 %, after a CLK pulse stored 1 and with
-    CLK low; Q must end at 0. A pulse shorter than its ramps turns where they meet, as on CLK."""
+def clear_pulse_timeline(definition, pulse_ramp, vdd, clock_high=False):
+    """A low pulse of the clear pin, tdata wide from 50 % to 50 %, after a CLK rise stored 1, with CLK
+    low again or still high; Q must end at 0. With CLK high the pulse must also force the master. A
+    pulse shorter than its ramps turns where they meet, as on CLK."""
     clock, pin = clock_pin(definition), clear_pin(definition)
     store = 0.1 + STORE_RAMP / 2
     back = store + STORE_RAMP + QUIET_NS
@@ -284,8 +288,9 @@ def clear_pulse_timeline(definition, pulse_ramp, vdd):
     stop = edge_time + pulse_ramp + longest_pulse(pulse_ramp) + 2 * SETTLE_NS
     pulse = [(0, vdd), (edge_time - pulse_ramp / 2, vdd), ("edge-cr_half+rise_end", "vdd*(1-height)"),
              ("edge+tdata+cr_half-rise_end+1e-15", "vdd*(1-height)"), ("edge+tdata+cr_half", vdd)]
+    back_down = [] if clock_high else [(back - STORE_RAMP / 2, vdd), (back + STORE_RAMP / 2, 0)]
     sources = [pwl(clock, clock.lower(), [(0, 0), (store - STORE_RAMP / 2, 0), (store + STORE_RAMP / 2, vdd),
-                                          (back - STORE_RAMP / 2, vdd), (back + STORE_RAMP / 2, 0)]),
+                                          *back_down]),
                pwl(pin, pin.lower(), pulse)]
     sources += [f"V{name} {name.lower()} 0 {vdd if level else 0:g}" for name, level in storing(definition, 1).items()]
     return Timeline(sources, edge_time, stop, 2 * pulse_ramp + 1.0, 0, stop - 0.02)
@@ -307,10 +312,11 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
         line = data_timeline(definition, kind, case, clock_ramp, data_ramp, vdd)
     elif kind in ("high", "low"):
         line = pulse_timeline(definition, kind, clock_ramp, data_ramp, vdd, stored)
-    elif kind in ("recovery", "removal") and clear_pin(definition):
-        line = clear_timeline(definition, kind, case, clock_ramp, data_ramp, vdd)
-    elif kind == "clear" and clear_pin(definition):
-        line = clear_pulse_timeline(definition, data_ramp, vdd)
+    elif kind in ("recovery", "removal", "recovery_held", "removal_held") and clear_pin(definition):
+        line = clear_timeline(definition, kind.split("_")[0], case, clock_ramp, data_ramp, vdd,
+                              held=kind.endswith("_held"))
+    elif kind in ("clear", "clear_high") and clear_pin(definition):
+        line = clear_pulse_timeline(definition, data_ramp, vdd, clock_high=kind == "clear_high")
         pulse_ramp = data_ramp
     else:
         raise SequentialError(f"no search of kind {kind!r} for {definition['cell']}")
@@ -453,12 +459,14 @@ class Member:
 
 
 def clear_groups(definition):
-    """Recovery and removal of the clear pin, each over the data states that store 1; none without a clear."""
+    """Recovery and removal of the clear pin, each over the data states that store 1, after a CLK pulse
+    under the clear and with the clear held from the start; none without a clear."""
     clear = clear_pin(definition)
     if clear is None:
         return {}
     members = [clear_case(definition, levels) for levels in storing_states(definition, 1)]
-    return {(kind, clear, True): [Member(kind, case) for case in members] for kind in ("recovery", "removal")}
+    return {(kind, clear, True): [Member(each, case) for each in (kind, f"{kind}_held") for case in members]
+            for kind in ("recovery", "removal")}
 
 
 def group_requirements(groups, waves, make, first, run):
@@ -1011,7 +1019,7 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
     # Each pulse must store either level over the other, and the longer requirement is kept.
     def pulse_job(member, point, bracket, at):
         # The clear's pulse is on its own pin, so its slew goes in as the data slew.
-        slews = (CONSTRAINT_SLEWS[point], CONSTRAINT_SLEWS[0]) if member.kind == "clear" \
+        slews = (CONSTRAINT_SLEWS[point], CONSTRAINT_SLEWS[0]) if member.kind in ("clear", "clear_high") \
             else (CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[point])
         text, names = search_deck(cell, cell_ports, definition, member.kind, None, *slews, bracket, vdd,
                                   member.stored, at=at)
@@ -1020,7 +1028,7 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
 
     pulse_groups = {kind: [Member(kind, stored=stored) for stored in (1, 0)] for kind in ("high", "low")}
     if clear:
-        pulse_groups["clear"] = [Member("clear", stored=0)]
+        pulse_groups["clear"] = [Member("clear", stored=0), Member("clear_high", stored=0)]
     widths = group_requirements(pulse_groups, [tuple(range(len(CONSTRAINT_SLEWS)))], pulse_job,
                                 lambda member, done, point: pulse_bracket(ramp(CONSTRAINT_SLEWS[point])), run)
     pulse = {kind: [widths[kind][index] for index in range(len(CONSTRAINT_SLEWS))] for kind in pulse_groups}

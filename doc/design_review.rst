@@ -35,7 +35,7 @@ We keep here each finding of the design review of the first plan, of its second 
      - slice XOR took inputs on diffusion
      - medium
      - full-swing TG XOR in the slices
-     - ebp_xdfrbpq_1 not built
+     - signoff's lvs of ebp_xdfrbpq_1 against its schematic, whose two TGs pass the outputs of the two B inverters to node x
    * - R6
      - area target from a wrong base
      - medium
@@ -85,12 +85,12 @@ We keep here each finding of the design review of the first plan, of its second 
      - with a NAND2 in the forward stage of both latches of ebp_xdfrbpq_1, RESET_B low with CLK high opened the slave to the master's 1, so Q rose on the release of reset with no clock edge
      - high
      - the master's NAND2 is its clocked feedback and the slave's NAND2 its forward stage, so Q is 0 for any CLK and stays 0 when RESET_B is released with CLK high
-     - spec row slice_reset and signoff's logic check, both waiting for ebp_xdfrbpq_1 (signoff/pending plan:cell:ebp_xdfrbpq_1)
+     - spec row slice_reset, worst 0.0020 VDD at slow_1p08V_125C against 0.1, and signoff's logic check on ebp_xdfrbpq_1
    * - T2
      - the row split left 20 T (ebp_ser2_1) and 24 T (ebp_xdfrbpq_1) in the lower row and the upper row 40 % empty, so neither slice could meet its width goal
      - high
      - rows balanced by transistor count, with each crossing of the VDD rail counted as a poly track
-     - the [[goal]] on ebp_ser2_1.width_um in the specification, at most 5.76 um. The drawn cell has 14 T in the lower row and 18 T in the upper row and measures 6.72 um in signoff's goals check, so the goal stands open (signoff/pending ebpcell:goals:ebp_ser2_1.width_um). The goal of ebp_xdfrbpq_1 comes with that cell
+     - the [[goal]] on ebp_ser2_1.width_um in the specification, at most 5.76 um. The drawn cell has 14 T in the lower row and 18 T in the upper row and measures 6.72 um in signoff's goals check, so the goal stands open (signoff/pending ebpcell:goals:ebp_ser2_1.width_um). The goal of ebp_xdfrbpq_1, at most 6.72 um, stands open at 7.68 um (signoff/pending ebpcell:goals:ebp_xdfrbpq_1.width_um)
    * - T3
      - constraint characterisation took about 140 CPU-minutes on 4 x 4 grids with 10-step searches at 3 corners
      - high
@@ -105,7 +105,7 @@ We keep here each finding of the design review of the first plan, of its second 
      - B of ebp_xdfrbpq_1 and S of ebp_ser2_1 entered on diffusion. STA holds such a pin static, so the delay that its driver added to the other inputs' paths went unseen
      - medium
      - every slice pin drives gates only, with inverters on D0, D1 and S of ebp_ser2_1 and two inverters on B of ebp_xdfrbpq_1
-     - signoff's lvs of ebp_ser2_1 against its schematic, which has inverters on S, D0 and D1, and signoff's arcs on every pin of its Liberty
+     - signoff's lvs of ebp_ser2_1 and ebp_xdfrbpq_1 against their schematics, which have inverters on S, D0 and D1 and two on B, and signoff's arcs on every pin of their Liberty
    * - U1
      - a Metal2 jumper across the VDD rail of a double-height cell is shorted to VDD wherever a TopMetal1 strap crosses that rail. The platform's via stack there has a Metal2 pad over the strap's width and 0.145 um either side of the rail, and a stand-in placed at x = 66.72 um in the tour's core put its jumper at 69.50 to 69.70 um, inside the pad at 68.72 to 70.56 um. Placement, pdngen, detailed routing and check_drc reported nothing, because both shapes are fixed
      - high

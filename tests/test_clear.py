@@ -100,9 +100,19 @@ def test_leakage_keeps_every_input_state():
 def test_recovery_and_removal_take_the_states_that_store_one():
     groups = sequential.clear_groups(FLOP)
     assert sorted(groups) == [("recovery", "RESET_B", True), ("removal", "RESET_B", True)]
-    for members in groups.values():
-        assert [member.case.state.dict() for member in members] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}]
+    for (kind, _, _), members in groups.items():
+        assert [member.case.state.dict() for member in members] == [{"A": 0, "B": 1}, {"A": 1, "B": 0}] * 2
+        assert [member.kind for member in members] == [kind, kind, f"{kind}_held", f"{kind}_held"]
         assert all(member.case.pin == "RESET_B" and member.case.rises for member in members)
+
+
+@pytest.mark.parametrize("held, pulses", [(False, 2), (True, 1)])
+def test_held_clear_has_no_clock_pulse_under_it(held, pulses):
+    item = sequential.clear_groups(FLOP)[("removal", "RESET_B", True)][0].case
+    line = sequential.clear_timeline(FLOP, "removal", item, 0.03, 0.03, 1.2, held=held)
+    source = next(text for text in line.sources if text.startswith("VCLK "))
+    levels = source.split("PWL(")[1].rstrip(")").split()[1::2]
+    assert sum(1 for before, after in zip(levels, levels[1:]) if (before, after) == ("0", "1.2")) == pulses
 
 
 @pytest.mark.parametrize("kind, sign, stored, checked", [("recovery", "-", 1, False), ("removal", "+", 0, True)])
@@ -333,3 +343,11 @@ def test_clear_arc_agrees_with_a_second_simulation(tmp_path):
         assert tables_["fall_transition"][0][0] == pytest.approx(apart.figures[f"{side}_slew"] * 1e9, abs=0.001)
     slower = max(apart.figures["high_fall"], apart.figures["low_fall"]) * 1e9
     assert found["cell_fall"][0][0] == pytest.approx(slower, abs=0.001)
+
+
+@pytest.mark.parametrize("clock_high, last", [(False, "0"), (True, "1.2")])
+def test_clear_pulse_runs_with_either_clock_level(clock_high, last):
+    line = sequential.clear_pulse_timeline(FLOP, 0.03, 1.2, clock_high=clock_high)
+    source = next(text for text in line.sources if text.startswith("VCLK "))
+    assert source.split("PWL(")[1].rstrip(")").split()[-1] == last
+    assert line.stored == 0

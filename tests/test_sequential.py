@@ -223,10 +223,13 @@ def test_recovery_takes_the_larger_side_state_in_either_order(first, second):
     groups = sequential.clear_groups(load(ROOT / "cells/ebp_xdfrbpq_1/cell.toml"))
     recovery = {key: members for key, members in groups.items() if key[0] == "recovery"}
     names = [member.name for member in recovery[("recovery", "RESET_B", True)]]
-    assert names == ["recovery_reset_b_rise_a0_b1", "recovery_reset_b_rise_a1_b0"]
+    assert names == ["recovery_reset_b_rise_a0_b1", "recovery_reset_b_rise_a1_b0",
+                     "recovery_held_reset_b_rise_a0_b1", "recovery_held_reset_b_rise_a1_b0"]
     waves = [((0, 0),), ((0, 1),)]
     simulated = Simulated({(names[0], (0, 0)): first, (names[1], (0, 0)): second,
-                           (names[0], (0, 1)): first + 0.05, (names[1], (0, 1)): second + 0.05})
+                           (names[0], (0, 1)): first + 0.05, (names[1], (0, 1)): second + 0.05,
+                           (names[2], (0, 0)): -0.1, (names[3], (0, 0)): -0.1,
+                           (names[2], (0, 1)): -0.05, (names[3], (0, 1)): -0.05})
     found = sequential.group_requirements(recovery, waves, simulated.make,
                                           lambda member, done, point: (-0.2, 0.6), simulated.run)
     assert found[("recovery", "RESET_B", True)] == {(0, 0): pytest.approx(0.015), (0, 1): pytest.approx(0.065)}

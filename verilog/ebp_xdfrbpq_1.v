@@ -20,7 +20,7 @@ module ebp_xdfrbpq_1 (Q, A, B, CLK, RESET_B);
     (RESET_B => Q) = (0.2335, 0.2335);
     $setuphold(posedge CLK, A, 0.2177, -0.0817);
     $setuphold(posedge CLK, B, 0.2806, -0.1284);
-    $recrem(posedge RESET_B, posedge CLK, -0.0796, 0.1821);
+    $recrem(posedge RESET_B, posedge CLK, -0.0796, 0.2033);
   endspecify
 
 endmodule

@@ -128,8 +128,8 @@ char/sequential.py characterises a cell with an [ff] table on the same extracted
 | data-pin energy and capacitance | each data pin toggled at every slew while CLK holds low and then high, with Q still. RESET_B is toggled the same way over a stored 0, with data that store 0 |
 | leakage | supply current 16 and 32 us after a CLK edge stored Q, in every input state with both stored levels, and with RESET_B low only 0 stored. The reads must agree within 3 %, since a stack's middle node charges for microseconds |
 | clear arc | Q falling from 1 as RESET_B falls, 7 x 7 on RESET_B slew and load. For each slew one transient stores 1 and clears it with CLK high, then stores 1 again and clears it with CLK low. Each point keeps the slower delay and slew of the two and their mean energy. RESET_B's rise leaves Q still, so the arc's rise power is 0 and that energy is in RESET_B's own internal power |
-| recovery, removal | 3 x 3 on RESET_B and CLK slew, on the setup grid and load. Recovery is the smallest time from RESET_B rising to the CLK edge at which the edge still stores 1 by the setup test. Removal is the smallest time from the edge to RESET_B rising at which Q stays at 0, judged as a hold that keeps its level. Each is taken in every data state that stores 1, and the largest requirement is kept. Both are rise tables, since RESET_B releases by rising |
-| min_pulse_width on RESET_B | the narrowest RESET_B low pulse, 50 % to 50 %, with CLK low, that clears a stored 1, with Q ending as near VSS as setup's test asks, at the three RESET_B slews |
+| recovery, removal | 3 x 3 on RESET_B and CLK slew, on the setup grid and load. Recovery is the smallest time from RESET_B rising to the CLK edge at which the edge still stores 1 by the setup test. Removal is the smallest time from the edge to RESET_B rising at which Q stays at 0, judged as a hold that keeps its level. Each is taken in every data state that stores 1, once after a CLK pulse under the clear and once with the clear and a low CLK held from the start, and the largest requirement is kept. The held start leaves the latches' stack nodes otherwise charged and can need the longer removal. Both are rise tables, since RESET_B releases by rising |
+| min_pulse_width on RESET_B | the narrowest RESET_B low pulse, 50 % to 50 %, that clears a stored 1, with Q ending as near VSS as setup's test asks, at the three RESET_B slews. The pulse is taken with CLK low and with CLK high, where it must also force the master, and the longer is kept |
 
 Each constraint search runs in one ngspice session. It measures the settled CLK to Q, checks that the bracket's upper end passes and its lower end fails, moves the bracket at most four times, and halves it to 1 ps. The first grid point starts from a wide bracket, and every other one from 0.05 ns either side of what its finished neighbours foretell. A bracket that never holds the answer stops the run with the deck's name, and nothing is written.
 
@@ -137,7 +137,7 @@ Cases that share a table, its side states and for hold both Q changing and Q kep
 
 The Verilog models take their specify delays from the typical Liberty at 0.0966 ns and 0.0234 pF, one `if` path per `when` arc. Only the cells in CHARACTERISED of the Makefile are characterised and get `--liberty`, and ebpcell/vlog.py fails when the Liberty lacks the cell. A sequential cell's model holds `reg IQ`, updated from next_state on the clock edge and cleared at once by clear, with `assign Q = IQ`. Its specify block has CLK to Q at the same point, and a `$setuphold` for each data pin with the larger of its two edges' requirements at 0.0966 ns of data and CLK slew. A cell with a clear adds `(RESET_B => Q)` with the clear arc's fall delay for both edges, and a `$recrem` with recovery and removal at the same slews.
 
-doc/comparison.rst sets ebp_xor2_1 and ebp_mux2_1 beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, and ebp_ser2_1 beside sg13g2_mux2_1 + sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1, each comparison simulated by the same decks in one run. `make compare` extracts the cells it needs and runs both, char.compare and char.compare_slice. The second runs the sizing benches of ebp_ser2_1 and benches/ser_energy.sp and ser_leakage.sp on the extracted netlists, and fails when signoff/pending disagrees with the targets that the slice misses.
+doc/comparison.rst sets ebp_xor2_1 and ebp_mux2_1 beside the kit's sg13g2_xor2_1 and sg13g2_mux2_1, ebp_ser2_1 beside sg13g2_mux2_1 + sg13g2_dfrbpq_1 and sg13g2_sdfrbpq_1, and ebp_xdfrbpq_1 beside sg13g2_xor2_1 + sg13g2_dfrbpq_1, each comparison simulated by the same decks in one run. `make compare` extracts the cells it needs and runs all three, char.compare, char.compare_slice and char.compare_xdff. The slices' tools run their sizing benches and their energy, leakage and recovery benches on the extracted netlists, and fail when signoff/pending disagrees with the targets that the slice misses.
 
 ## Routed tour
 
@@ -167,6 +167,8 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 | ser_leakage.sp | supply current of the same three in each input state, read 16 and 32 us after the edge that set it | none, read by char.compare_slice |
 | xdff_clock.sp | CLK to Q for each edge of Q, CLK charge, CLK energy per cycle with Q held, RESET_B to Q and Q late in each CLK low phase, beside sg13g2_dfrbpq_1, and sg13g2_xor2_1's delay for each pin and side state | none, read by the sizing of ebp_xdfrbpq_1 |
 | xdff_timing.sp | one copy of ebp_xdfrbpq_1 for each setup or hold case of A and B, each at its own data-to-clock time | none, read by the sizing of ebp_xdfrbpq_1 |
+| xdff_leakage.sp | supply current of ebp_xdfrbpq_1 and the kit pair in each state of A and B with CLK low and high and RESET_B high | none, read by char.compare_xdff |
+| xdff_recovery.sp, xdff_kit_recovery.sp | RESET_B released at a search time before a CLK rise that stores 1, for ebp_xdfrbpq_1 and for sg13g2_dfrbpq_1 | none, read by char.compare_xdff |
 | ser_race.sp | Q of ebp_ser2_1 off its stored rail, from D0 or S flipping in the middle of CLK's high phase through the CLK fall to the next rise, at CLK slews of 0.0186 and 2.5074 ns | slice_clock_race |
 | slice_reset.sp | Q of ebp_xdfrbpq_1 above 0 from the release of RESET_B, with CLK high and with CLK low after an edge that stored 1, until the next CLK rise | slice_reset, once ebp_xdfrbpq_1 is in the library |
 | pt_path.sp | each edge's delay from a 0.0966 ns ramp through sg13g2_buf_1 and a diffusion input of ebp_xor2_1 or ebp_mux2_1 into four sg13g2_inv_1, beside OpenSTA's on the kit's Liberty and ours by benches/pt_path_error.py | pt_path_error |

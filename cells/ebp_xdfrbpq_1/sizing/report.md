@@ -104,25 +104,7 @@ The deck prints `q_excursion`, the highest Q over VDD from the start of each rel
 
 Each is far under 0.1. A copy of the schematic with review T1's fault, a NAND2 on RESET_B in the master's forward stage as well, gives 1.0008 at typical, from cases hh and lh: Q rises at the release with CLK high. tests/test_slice_reset.py runs both.
 
-Rows for the lead to add, not added here. With no corners key the row runs at all five corners of the limits file:
-
-```toml
-# signoff/ebpcell.limits.toml, SLICE ROWS
-[[spec]]
-name = "slice_reset"
-figure = "slice_reset.q_excursion"
-max = 0.1
-unit = "VDD"
-about = "Q of ebp_xdfrbpq_1 above 0 from the release of RESET_B until the next CLK rise, released with CLK high and with CLK low, each after a CLK edge that stored 1"
-cell = "ebp_xdfrbpq_1"
-
-# signoff/ebpcell.toml, BENCHES
-[[bench]]
-name = "slice_reset"
-deck = "benches/slice_reset.sp"
-```
-
-Until ebp_xdfrbpq_1 is in [library] cells with a layout, the row needs its pending line (ebpcell:spec:slice_reset).
+The specification's row slice_reset holds the same bench, on the extracted cell, at every corner of the specification.
 
 ## Tests
 
