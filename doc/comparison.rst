@@ -540,7 +540,7 @@ ebp_xdfrbpq_1 meets 11 of the plan's 14 targets on the extracted cells. The thre
 - Every hold is at least 50 ps under its bound.
 - CLK takes 0.63 to 0.64 of sg13g2_dfrbpq_1's charge, and a CLK cycle with the data still takes 0.73 of its energy.
 - RESET_B clears Q in 0.78 of the kit flip-flop's time, each taken at its slower CLK phase.
-- The recovery of ebp_xdfrbpq_1 is negative. RESET_B may rise up to 0.100 ns after the CLK rise and that rise still stores 1 within the CLK to Q allowance, where sg13g2_dfrbpq_1 needs RESET_B high 0.160 ns before the rise. Our typical Liberty gives -0.088 ns at its fastest slews. A sweep of xdff_recovery.sp from -0.2 to 0.2 ns in 20 ps steps, run once on the same netlists and not part of char.compare_xdff, found that a release up to 0.18 ns after the rise still sets Q to 1 late, and one 0.20 ns after it leaves Q at 0. That window is the removal of RESET_B, which the Liberty carries (0.142 ns at its fastest slews) and which this comparison does not measure.
+- The recovery of ebp_xdfrbpq_1 is negative. RESET_B may rise up to 0.100 ns after the CLK rise and that rise still stores 1 within the CLK to Q allowance, where sg13g2_dfrbpq_1 needs RESET_B high 0.160 ns before the rise. Our typical Liberty gives -0.088 ns at its fastest slews. A sweep of xdff_recovery.sp from -0.2 to 0.2 ns in 20 ps steps, run once on the same netlists and not part of char.compare_xdff, found that a release up to 0.18 ns after the rise still sets Q to 1 late, and one 0.20 ns after it leaves Q at 0. That window is the removal of RESET_B, which the Liberty carries (0.162 ns at its fastest slews) and which this comparison does not measure.
 - ebp_xdfrbpq_1 leaks 0.56 times as much as the pair.
 
 Check against the kit's Liberty
