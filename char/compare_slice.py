@@ -353,17 +353,35 @@ def report(lines, requirements, kit, clocks, tally, out):
         out(text)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(description=f"{CELL} beside the kit cells it replaces, from one run")
+# COMMAND LINE
+def options(argv, cell, module):
+    """A slice comparison's arguments, and its command line as the document quotes it."""
+    parser = argparse.ArgumentParser(description=f"{cell} beside the kit cells it replaces, from one run")
     parser.add_argument("--out", required=True, help="document to fill between its markers")
     parser.add_argument("--run", required=True, help="run folder")
     parser.add_argument("--netlists", default=str(ROOT / "build/extracted"))
     parser.add_argument("--lef", default=str(ROOT / "lef"))
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--workers", type=int, default=min(spice.WORKERS_MAX, os.cpu_count() or 1))
-    arguments = parser.parse_args(argv)
-    command = shlex.join(["python", "-m", "char.compare_slice", *argv])
+    return parser.parse_args(argv), shlex.join(["python", "-m", f"char.{module}", *argv])
+
+
+def verdict(lines, keys, module):
+    """Prints the missed targets and fails where signoff/pending disagrees with them."""
+    targets = [line for line in lines if line.bound is not None]
+    missed = [line for line in targets if not line.met]
+    for line in missed:
+        print(f"missed: {line.key} {line.ours:.4g} {line.unit} over {line.bound:.4g}")
+    faults = pending_faults(lines, keys)
+    for fault in faults:
+        print(f"{module}: {fault}", file=sys.stderr)
+    print(f"{module}: {len(targets) - len(missed)} of {len(targets)} targets met, {len(missed)} missed")
+    return 1 if faults else 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    arguments, command = options(argv, CELL, "compare_slice")
     try:
         if characterise.corner_of(compare.CORNER) != sizing.TYPICAL:
             raise CompareError(f"the sizing tool's corner {sizing.TYPICAL} is not {compare.CORNER}")
@@ -383,15 +401,7 @@ def main(argv=None):
         return 1
     Path(arguments.out).write_text(text)
     report(lines, requirements, kit, clocks, tally, print)
-    targets = [line for line in lines if line.bound is not None]
-    missed = [line for line in targets if not line.met]
-    for line in missed:
-        print(f"missed: {line.key} {line.ours:.4g} {line.unit} over {line.bound:.4g}")
-    faults = pending_faults(lines, keys)
-    for fault in faults:
-        print(f"compare_slice: {fault}", file=sys.stderr)
-    print(f"compare_slice: {len(targets) - len(missed)} of {len(targets)} targets met, {len(missed)} missed")
-    return 1 if faults else 0
+    return verdict(lines, keys, "compare_slice")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,12 @@
-import argparse
 import dataclasses
 import importlib.util
-import os
-import shlex
 import sys
 from pathlib import Path
 
 from ebpcell import spice
 
 from . import characterise, compare, compare_slice, plan
-from .compare_slice import CompareError, cell_text, pending_faults, pending_keys
+from .compare_slice import CompareError, cell_text, pending_keys
 from .liberty import LibertyError, lef_area
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -210,15 +207,7 @@ def report(lines, ours, kit, recovery, clock, tally, out):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(description=f"{CELL} beside the kit cells it replaces, from one run")
-    parser.add_argument("--out", required=True, help="document to fill between its markers")
-    parser.add_argument("--run", required=True, help="run folder")
-    parser.add_argument("--netlists", default=str(ROOT / "build/extracted"))
-    parser.add_argument("--lef", default=str(ROOT / "lef"))
-    parser.add_argument("--pending", default=str(PENDING))
-    parser.add_argument("--workers", type=int, default=min(spice.WORKERS_MAX, os.cpu_count() or 1))
-    arguments = parser.parse_args(argv)
-    command = shlex.join(["python", "-m", "char.compare_xdff", *argv])
+    arguments, command = compare_slice.options(argv, CELL, "compare_xdff")
     try:
         if characterise.corner_of(compare.CORNER) != sizing.TYPICAL:
             raise CompareError(f"the sizing tool's corner {sizing.TYPICAL} is not {compare.CORNER}")
@@ -238,15 +227,7 @@ def main(argv=None):
         return 1
     Path(arguments.out).write_text(text)
     report(lines, ours, kit, recovery, clock, tally, print)
-    targets = [line for line in lines if line.bound is not None]
-    missed = [line for line in targets if not line.met]
-    for line in missed:
-        print(f"missed: {line.key} {line.ours:.4g} {line.unit} over {line.bound:.4g}")
-    faults = pending_faults(lines, keys)
-    for fault in faults:
-        print(f"compare_xdff: {fault}", file=sys.stderr)
-    print(f"compare_xdff: {len(targets) - len(missed)} of {len(targets)} targets met, {len(missed)} missed")
-    return 1 if faults else 0
+    return compare_slice.verdict(lines, keys, "compare_xdff")
 
 
 if __name__ == "__main__":

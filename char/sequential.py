@@ -296,6 +296,18 @@ def clear_pulse_timeline(definition, pulse_ramp, vdd, clock_high=False):
     return Timeline(sources, edge_time, stop, 2 * pulse_ramp + 1.0, 0, stop - 0.02)
 
 
+def cell_and_load(cell, cell_ports, output, load_pf):
+    """The cell on nets named as its ports, on the deck's supplies, with its output's load."""
+    nets = {port: port.lower() for port in cell_ports}
+    nets.update(VDD="vdd", VSS="0")
+    return ["* CELL AND LOAD", instance(cell, cell_ports, nets), f"CLOAD {output.lower()} 0 {load_pf:g}p", ""]
+
+
+def transient(stop):
+    # Steps longer than 5 ps stopped ngspice at the corner of the slowest CLK ramp into 0.18 pF.
+    return [f".tran 1p {stop:.6g}n 0 {decks.MAX_STEP_PS}p", "", "* MEASURES"]
+
+
 # SEARCH DECK
 def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew, bracket, vdd, stored=1, at=None):
     """One ngspice session that finds the least passing tdata of a setup, hold, recovery, removal or
@@ -321,8 +333,6 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
     else:
         raise SequentialError(f"no search of kind {kind!r} for {definition['cell']}")
     output = next(iter(definition["outputs"])).lower()
-    nets = {port: port.lower() for port in cell_ports}
-    nets.update(VDD="vdd", VSS="0")
     middle = DELAY_SHARE * vdd
     # gt and lt, since > and < would redirect output in ngspice's control language
     if line.stored:
@@ -337,7 +347,7 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
              f".param edge={line.edge:.6g}n", f".param tdata={line.settled:.6g}n",
              ".param rise_end={min(cramp, (tdata+cramp)/2)}", ".param height={rise_end/cramp}", "",
              "* SOURCES", f"VDD vdd 0 {vdd:g}", *line.sources, "",
-             "* CELL AND LOAD", instance(cell, cell_ports, nets), f"CLOAD {output} 0 {CONSTRAINT_LOAD:g}p", ""]
+             *cell_and_load(cell, cell_ports, output, CONSTRAINT_LOAD)]
 
     def run(value):
         # After a low pulse Q moves at its end, so the time of the check follows tdata.
@@ -579,12 +589,8 @@ def clock_deck(cell, cell_ports, definition, load_pf, vdd, slews=SLEWS):
              f"VDD vdd 0 {vdd:g}", pwl(clock, clock.lower(), clock_points)]
     lines += [pwl(pin, pin.lower(), points) for pin, points in data_points.items()]
     lines += released(definition, vdd)
-    nets = {port: port.lower() for port in cell_ports}
-    nets.update(VDD="vdd", VSS="0")
     q = output.lower()
-    lines += ["", "* CELL AND LOAD", instance(cell, cell_ports, nets), f"CLOAD {q} 0 {load_pf:g}p", ""]
-    # Steps longer than 5 ps stopped ngspice at the corner of the slowest CLK ramp into 0.18 pF.
-    lines += [f".tran 1p {stop:.6g}n 0 {decks.MAX_STEP_PS}p", "", "* MEASURES"]
+    lines += ["", *cell_and_load(cell, cell_ports, output, load_pf), *transient(stop)]
     names = []
     middle = DELAY_SHARE * vdd
     for event in events:
@@ -673,11 +679,8 @@ def clear_deck(cell, cell_ports, definition, load_pf, vdd, slews=SLEWS):
     lines = [f"* {cell} {clear} to {output} into {load_pf:g} pF", "", ".option method=gear", "", "* SOURCES",
              f"VDD vdd 0 {vdd:g}", pwl(clock, clock.lower(), points[clock]), pwl(clear, clear.lower(), points[clear])]
     lines += [f"V{pin} {pin.lower()} 0 {vdd if level else 0:g}" for pin, level in storing(definition, 1).items()]
-    nets = {port: port.lower() for port in cell_ports}
-    nets.update(VDD="vdd", VSS="0")
     q = output.lower()
-    lines += ["", "* CELL AND LOAD", instance(cell, cell_ports, nets), f"CLOAD {q} 0 {load_pf:g}p", ""]
-    lines += [f".tran 1p {stop:.6g}n 0 {decks.MAX_STEP_PS}p", "", "* MEASURES"]
+    lines += ["", *cell_and_load(cell, cell_ports, output, load_pf), *transient(stop)]
 
     # MEASURES
     names = []
@@ -774,10 +777,7 @@ def data_deck(cell, cell_ports, definition, case, vdd, slews=SLEWS):
     lines += [f"V{other} {other.lower()} 0 {vdd if value else 0:g}" for other, value in levels.items()]
     if pin != clear_pin(definition):
         lines += released(definition, vdd)
-    nets = {port: port.lower() for port in cell_ports}
-    nets.update(VDD="vdd", VSS="0")
-    lines += ["", "* CELL AND LOAD", instance(cell, cell_ports, nets), f"CLOAD {output} 0 {LOADS[0]:g}p", ""]
-    lines += [f".tran 1p {stop:.6g}n 0 {decks.MAX_STEP_PS}p", "", "* MEASURES"]
+    lines += ["", *cell_and_load(cell, cell_ports, output, LOADS[0]), *transient(stop)]
     names = []
     for number, event in enumerate(events):
         start, end = f"{event['start']:.6g}n", f"{event['start'] + event['window']:.6g}n"

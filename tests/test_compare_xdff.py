@@ -297,8 +297,8 @@ def test_pending_must_list_every_missed_target_and_no_met_one():
     lines = list(table().values())
     missed = {line.key for line in lines if not line.met}
     assert missed == {"ebpcell:goals:ebp_xdfrbpq_1.width_um"}
-    assert compare_xdff.pending_faults(lines, missed) == []
-    faults = compare_xdff.pending_faults(lines, {"plan:goal:ebp_xdfrbpq_1.clk_to_q_rise"})
+    assert compare_slice.pending_faults(lines, missed) == []
+    faults = compare_slice.pending_faults(lines, {"plan:goal:ebp_xdfrbpq_1.clk_to_q_rise"})
     assert faults == ["ebpcell:goals:ebp_xdfrbpq_1.width_um: 58.06 µm² over 50.8, and no row in signoff/pending",
                       "plan:goal:ebp_xdfrbpq_1.clk_to_q_rise: met at 0.26 ns, but its row stands in signoff/pending"]
 
