@@ -159,13 +159,15 @@ def pwl(name, net, points):
 
 @dataclasses.dataclass
 class Timeline:
-    """Sources and times of one search: its edge, stop, settled parameter value and stored level."""
+    """Sources and times of one search: its edge, stop, settled parameter value and stored level. A pin
+    that moves tdata after the edge has moves = 1, and one that moves tdata before it moves = -1."""
     sources: list
     edge: float
     stop: float
     settled: float
     stored: int
     check: float | None = None
+    moves: int | None = None
 
 
 def data_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
@@ -208,7 +210,7 @@ def data_timeline(definition, kind, case, clock_ramp, data_ramp, vdd):
     sources += released(definition, vdd)
     # Q holds its level through the edge of a keep, so a failed hold shows as Q leaving it afterwards.
     check = edge_time + clock_ramp / 2 + SETTLE_NS / 2 if kind == "keep" else None
-    return Timeline(sources, edge_time, stop, settled, stored, check)
+    return Timeline(sources, edge_time, stop, settled, stored, check, -1 if kind == "setup" else 1)
 
 
 def pulse_timeline(definition, kind, clock_ramp, data_ramp, vdd, stored=1):
@@ -274,7 +276,7 @@ def clear_timeline(definition, kind, case, clock_ramp, data_ramp, vdd, held=Fals
                                           (edge_time + clock_ramp / 2, vdd)]),
                pwl(case.pin, case.pin.lower(), points)]
     sources += [f"V{pin} {pin.lower()} 0 {vdd if level else 0:g}" for pin, level in case.state.levels]
-    return Timeline(sources, edge_time, stop, settled, stored, check)
+    return Timeline(sources, edge_time, stop, settled, stored, check, -1 if kind == "recovery" else 1)
 
 
 def clear_pulse_timeline(definition, pulse_ramp, vdd, clock_high=False):
@@ -353,9 +355,21 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
         # After a low pulse Q moves at its end, so the time of the check follows tdata.
         moving = [f"let check = {line.edge:.6g}e-9 + ${value} + {PUSH_OUT}*$delay", 'set checkt = "$&check"'] \
             if kind == "low" else []
-        return [f"alterparam tdata = ${value}", "reset", tran, *moving,
+        if line.moves is None:
+            return [f"alterparam tdata = ${value}", "reset", tran, *moving,
+                    f"meas tran qcheck find v({output}) at=$checkt",
+                    f"meas tran qend find v({output}) at={line.stop - 0.02:.6g}n",
+                    f"let good = {test}", 'set good = "$&good"', "destroy all"]
+        # The run lasts until the moving pin's ramp has ended and Q has settled after it, and Q is judged
+        # there. A slow ramp that started late still leaves the cell part-way when the fixed stop comes.
+        sign = "+" if line.moves > 0 else "-"
+        return [f"alterparam tdata = ${value}", "reset",
+                f"let finish = {line.edge:.6g}e-9 {sign} ${value} + {(data_ramp / 2 + SETTLE_NS) * 1e-9:.6e}",
+                f"if finish lt {line.stop * 1e-9:.6e}", f"  let finish = {line.stop * 1e-9:.6e}", "end",
+                "let last = finish - 2e-11", 'set finish = "$&finish"', 'set last = "$&last"',
+                f"tran 1p $finish 0 {MAX_STEP_PS}p", *moving,
                 f"meas tran qcheck find v({output}) at=$checkt",
-                f"meas tran qend find v({output}) at={line.stop - 0.02:.6g}n",
+                f"meas tran qend find v({output}) at=$last",
                 f"let good = {test}", 'set good = "$&good"', "destroy all"]
 
     def indent(block, depth):

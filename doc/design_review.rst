@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep here each finding of the design review of the first plan, of its second review, of the review of the nine-transistor XOR, of the review of the double-height slices and of the review of Metal2 jumpers across the VDD rail, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+We keep here each finding of the design review of the first plan, of its second review, of the review of the nine-transistor XOR, of the review of the double-height slices, of the review of Metal2 jumpers across the VDD rail and of faults found in the Liberty, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +121,8 @@ We keep here each finding of the design review of the first plan, of its second 
      - medium
      - none. With the jumpers withdrawn under U1, the refusal is what keeps Metal2 out of every cell
      - the lefgen test of U1
+   * - L1
+     - removal of ebp_xdfrbpq_1 at slow with a 2.5074 ns RESET_B slew read 0.513 ns, not 0.82 ns, as its search stopped mid-ramp
+     - high
+     - constraint runs last until the moving ramp ends, plus 1 ns
+     - spec row removal_table

@@ -145,6 +145,21 @@ def test_clear_search_of_a_cell_without_clear_is_refused():
             sequential.search_deck("ebp_ser2_1", cell_ports, SERIALISER, kind, None, 0.0186, 0.0186, (0.0, 0.3), 1.2)
 
 
+# A 2.5074 ns release is a 4.18 ns ramp, so at ss and 125 C one that starts 0.6 ns after the edge still holds
+# the clear part-way on well after the edge, and Q rises only once it has ended.
+@pytest.mark.parametrize("at, passes", [(0.6, 0), (0.9, 1)])
+def test_removal_of_a_slow_release_is_judged_after_its_ramp(tmp_path, at, passes):
+    member = sequential.clear_groups(FLOP)[("removal", "RESET_B", True)][2]
+    assert member.kind == "removal_held"
+    text, names = sequential.search_deck("ebp_xdfrbpq_1", ports(), FLOP, member.kind, member.case, 2.5074, 0.0186,
+                                         None, 1.08, at=at)
+    deck = tmp_path / "removal.sp"
+    deck.write_text(text)
+    runner = spice.Runner(tmp_path / "runs", workers=1)
+    slow = spice.Corner("ss", 1.08, 125)
+    assert runner.run([spice.Job(deck, slow, (str(SCHEMATIC),), tuple(names), tag="removal")])[0].figures["passes"] == passes
+
+
 # CLEAR DECK RESULTS
 class Fake:
     def __init__(self, figures):

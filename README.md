@@ -131,7 +131,7 @@ char/sequential.py characterises a cell with an [ff] table on the same extracted
 | recovery, removal | 3 x 3 on RESET_B and CLK slew, on the setup grid and load. Recovery is the smallest time from RESET_B rising to the CLK edge at which the edge still stores 1 by the setup test. Removal is the smallest time from the edge to RESET_B rising at which Q stays at 0, judged as a hold that keeps its level. Each is taken in every data state that stores 1, once after a CLK pulse under the clear and once with the clear and a low CLK held from the start, and the largest requirement is kept. The held start leaves the latches' stack nodes otherwise charged and can need the longer removal. Both are rise tables, since RESET_B releases by rising |
 | min_pulse_width on RESET_B | the narrowest RESET_B low pulse, 50 % to 50 %, that clears a stored 1, with Q ending as near VSS as setup's test asks, at the three RESET_B slews. The pulse is taken with CLK low and with CLK high, where it must also force the master, and the longer is kept |
 
-Each constraint search runs in one ngspice session. It measures the settled CLK to Q, checks that the bracket's upper end passes and its lower end fails, moves the bracket at most four times, and halves it to 1 ps. The first grid point starts from a wide bracket, and every other one from 0.05 ns either side of what its finished neighbours foretell. A bracket that never holds the answer stops the run with the deck's name, and nothing is written.
+Each constraint search runs in one ngspice session. It measures the settled CLK to Q, checks that the bracket's upper end passes and its lower end fails, moves the bracket at most four times, and halves it to 1 ps. A run of a setup, hold, recovery or removal lasts until the moving pin's ramp has ended and Q has had 1 ns after it, and Q's last level is read there, since a 2.5074 ns ramp still moves long after the CLK edge. The first grid point starts from a wide bracket, and every other one from 0.05 ns either side of what its finished neighbours foretell. A bracket that never holds the answer stops the run with the deck's name, and nothing is written.
 
 Cases that share a table, its side states and for hold both Q changing and Q kept, are not all searched. At each grid point one is searched, the one with the largest requirement at the last point, and each other case runs once at its answer. A case that fails there is searched from that answer upwards, so the table keeps the largest requirement of all, as a search of each would give. The two stored levels of a pulse width are taken the same way.
 
@@ -171,6 +171,7 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 | xdff_recovery.sp, xdff_kit_recovery.sp | RESET_B released at a search time before a CLK rise that stores 1, for ebp_xdfrbpq_1 and for sg13g2_dfrbpq_1 | none, read by char.compare_xdff |
 | ser_race.sp | Q of ebp_ser2_1 off its stored rail, from D0 or S flipping in the middle of CLK's high phase through the CLK fall to the next rise, at CLK slews of 0.0186 and 2.5074 ns | slice_clock_race |
 | slice_reset.sp | Q of ebp_xdfrbpq_1 above 0 from the release of RESET_B, with CLK high and with CLK low after an edge that stored 1, until the next CLK rise | slice_reset, once ebp_xdfrbpq_1 is in the library |
+| xdff_removal.sp | removal of ebp_xdfrbpq_1 at a RESET_B slew of 2.5074 ns and a CLK slew of 0.0186 ns, searched to 1 ps with Q judged 2 ns after the latest release of the search has ended, beside each corner's Liberty by benches/liberty_error.py | removal_table |
 | pt_path.sp | each edge's delay from a 0.0966 ns ramp through sg13g2_buf_1 and a diffusion input of ebp_xor2_1 or ebp_mux2_1 into four sg13g2_inv_1, beside OpenSTA's on the kit's Liberty and ours by benches/pt_path_error.py | pt_path_error |
 
 ## PCells in the KLayout GUI
