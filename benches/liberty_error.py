@@ -41,6 +41,23 @@ ENTRIES = {
         "removal": Entry(("removal_1_1", "removal_1_0", "removal_0_1", "removal_0_0"), "ebp_xdfrbpq_1", "RESET_B", "CLK",
                          "removal_rising", "rise_constraint", 2.5074, 0.0186),
     },
+    "ser_hold": {
+        "d0_fall": Entry(tuple(f"hold_d0_fall_d1_{level}_{sense}" for level in (0, 1) for sense in ("changing", "kept")),
+                         "ebp_ser2_1", "D0", "CLK", "hold_rising", "fall_constraint", 0.0186, 0.0186),
+        "s_fall": Entry(tuple(f"hold_s_fall_{state}_{sense}" for state in ("d0_0_d1_1", "d0_1_d1_0")
+                              for sense in ("changing", "kept")),
+                        "ebp_ser2_1", "S", "CLK", "hold_rising", "fall_constraint", 0.0186, 0.0186),
+        "d1_rise": Entry(tuple(f"hold_d1_rise_d0_{level}_{sense}" for level in (0, 1) for sense in ("changing", "kept")),
+                         "ebp_ser2_1", "D1", "CLK", "hold_rising", "rise_constraint", 0.0186, 2.5074),
+    },
+    "ser_clock_load": {
+        "q_rise": Entry(("q_rise",), "ebp_ser2_1", "Q", "CLK", "rising_edge", "cell_rise", 0.0186, 0.3),
+        "q_fall": Entry(("q_fall",), "ebp_ser2_1", "Q", "CLK", "rising_edge", "cell_fall", 0.0186, 0.3),
+    },
+    "xor_settled": {
+        "a_fall_b1": Entry(("a_fall_b1",), "ebp_xor2_1", "X", "A", "combinational", "cell_rise", 0.0186, 0.001, "B"),
+        "b_fall_a1": Entry(("b_fall_a1",), "ebp_xor2_1", "X", "B", "combinational", "cell_rise", 0.0186, 0.001, "A"),
+    },
 }
 
 

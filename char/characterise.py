@@ -50,7 +50,8 @@ def jobs(definition, cell, netlist, corner, folder):
     for arc in plan.arcs(definition):
         loads = plan.LOADS if arc.sense else plan.LOADS[:1]
         for index, load in enumerate(loads):
-            text, edge_list, names = decks.transient(cell, cell_ports, arc, load, corner.vdd)
+            text, edge_list, names = decks.transient(cell, cell_ports, arc, load, corner.vdd,
+                                                     inner=definition.get("inner", ()))
             tag = f"{cell}_{arc.output}_{arc.name}_c{index}"
             path = folder / f"{tag}.sp"
             path.write_text(text)
@@ -73,6 +74,10 @@ def settled(arc, edge, figures, vdd, definition, where):
     if abs(seen - expected) > decks.SETTLED_SHARE * vdd:
         raise CharacteriseError(f"{where}: {arc.output} at {seen:.4g} V, not {expected:g} V, "
                                 f"at the end of edge {edge.name}")
+    for net in definition.get("inner", ()):
+        level = figures[f"vinner_{net.lower()}_{edge.name}"]
+        if min(abs(level), abs(level - vdd)) > decks.SETTLED_SHARE * vdd:
+            raise CharacteriseError(f"{where}: {net} at {level:.4g} V, off both rails, at the start of edge {edge.name}")
 
 
 def energy_pj(figures, edge, vdd, load_pf, static_current):

@@ -190,12 +190,20 @@ def fill(path, text):
 
 
 # RUN
+def side_definition(pair, cell):
+    """The pair's definition, whose inner nets are those of our cell and so left out for the kit's."""
+    if cell == pair["ours"]:
+        return pair["definition"]
+    return {key: value for key, value in pair["definition"].items() if key != "inner"}
+
+
 def compare(pairs, corner, runner, folder):
     """Figures of both sides of every pair from one run of the runner, with the runs' CPU seconds."""
     work = []
     for pair in pairs:
         for cell in (pair["ours"], pair["kit"]):
-            found = characterise.jobs(pair["definition"], cell, pair["netlists"][cell], corner, Path(folder) / "decks")
+            found = characterise.jobs(side_definition(pair, cell), cell, pair["netlists"][cell], corner,
+                                      Path(folder) / "decks")
             work += [(cell, key, job) for key, job in chosen(found)]
     results = runner.run([job for _, _, job in work])
     tables = []
@@ -203,7 +211,7 @@ def compare(pairs, corner, runner, folder):
         figures = {}
         for cell in (pair["ours"], pair["kit"]):
             done = [(key, result) for (owner, key, _), result in zip(work, results) if owner == cell]
-            result = gather(pair["definition"], cell, corner, done)
+            result = gather(side_definition(pair, cell), cell, corner, done)
             result["area"] = pair["area"][cell]
             figures[cell] = summary(result, pair["definition"]["inputs"])
         tables.append(((pair["ours"], pair["kit"]),

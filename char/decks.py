@@ -11,6 +11,9 @@ SLEW_HIGH = 0.8
 
 SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 20.0
+# A combinational edge waits longer, for inner nets that a keeper lifts the last threshold. xn of
+# ebp_xor2_1 comes within 2 % of VDD 0.72 ns after its input rises at ss and 125 C.
+ARC_SETTLE_NS = 1.5
 START_NS = 1.0
 # The largest time step grows with the load, since a heavy load's slow edge needs fewer points.
 MAX_STEP_PS = 5
@@ -58,7 +61,7 @@ class Edge:
 
 def edges(load_pf, slews=SLEWS):
     """A rise and a fall for each slew, each ramp long enough that 20 % to 80 % takes the slew."""
-    settle = SETTLE_NS + SETTLE_NS_PER_PF * load_pf
+    settle = ARC_SETTLE_NS + SETTLE_NS_PER_PF * load_pf
     found = []
     time = START_NS
     for index, slew in enumerate(slews):
@@ -80,8 +83,9 @@ def pwl(edge_list, vdd):
     return " ".join(points)
 
 
-def transient(cell, cell_ports, arc, load_pf, vdd, slews=SLEWS):
-    """Deck text and the figure names for one arc and load, with every slew's rise and fall edge."""
+def transient(cell, cell_ports, arc, load_pf, vdd, slews=SLEWS, inner=()):
+    """Deck text and the figure names for one arc and load, with every slew's rise and fall edge. Each
+    inner net is read at the start of each edge."""
     edge_list = edges(load_pf, slews)
     stop = edge_list[-1].start + edge_list[-1].window + SETTLE_NS
     pin = arc.pin.lower()
@@ -111,6 +115,9 @@ def transient(cell, cell_ports, arc, load_pf, vdd, slews=SLEWS):
         lines.append(f".meas tran vstart_{tag} find v({output}) at={start}")
         lines.append(f".meas tran vout_{tag} find v({output}) at={end}")
         names += [f"qvdd_{tag}", f"qin_{tag}", f"vstart_{tag}", f"vout_{tag}"]
+        for net in inner:
+            lines.append(f".meas tran vinner_{net.lower()}_{tag} find v(xdut.{net.lower()}) at={start}")
+            names.append(f"vinner_{net.lower()}_{tag}")
         rises = arc.output_rises(edge.input_rises)
         if rises is None:
             continue

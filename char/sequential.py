@@ -25,6 +25,10 @@ FIRST_BRACKET = {"setup": (-0.2, 0.6), "hold": (-0.6, 0.2), "keep": (-0.6, 0.2),
                  "removal_held": (-0.6, 0.2), "high": (0.05, 0.45), "low": (0.05, 0.45), "clear": (0.05, 0.45),
                  "clear_high": (0.05, 0.45)}
 MAX_STEP_PS = 10
+# A hold search whose data ramp is shorter than FINE_RAMP_NS tightens ngspice's error control. At the
+# defaults the 10 ps step left those holds up to 3 ps short.
+FINE_RAMP_NS = 0.1
+FINE_OPTIONS = "reltol=1e-4 trtol=1"
 # Leakage reads, and the share by which they may differ
 LEAKAGE_US = (16, 32)
 LEAKAGE_SHARE = 0.03
@@ -344,7 +348,8 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
     after = "$tdatas + " if kind == "low" else ""
     tran = f"tran 1p {line.stop:.6g}n 0 {MAX_STEP_PS}p"
     # cramp and cr_half are the ramp of the pulsed pin, CLK's but for the clear's pulse width.
-    lines = [f"* {cell} {kind} search", "", ".option method=gear",
+    options = f" {FINE_OPTIONS}" if kind in ("hold", "keep") and data_ramp < FINE_RAMP_NS else ""
+    lines = [f"* {cell} {kind} search", "", f".option method=gear{options}",
              f".param cramp={pulse_ramp:.6g}n", f".param dramp={data_ramp:.6g}n", f".param cr_half={pulse_ramp / 2:.6g}n",
              f".param edge={line.edge:.6g}n", f".param tdata={line.settled:.6g}n",
              ".param rise_end={min(cramp, (tdata+cramp)/2)}", ".param height={rise_end/cramp}", "",
@@ -560,10 +565,14 @@ CLOCK_STEPS = ((True, "rise"), (False, None), (True, "fall"), (False, None), (Tr
 DATA_BEFORE = {0: 1, 2: 0}
 
 
+# A short CLK pulse that stores 0 from the operating point; the first window waits for Q to settle after it.
+FIRST_PULSE = (0.2, 0.25, 0.6, 0.65)
+
+
 def clock_events(load_pf, slews=SLEWS):
     settle = decks.SETTLE_NS + decks.SETTLE_NS_PER_PF * load_pf
     data_ramp = ramp(SLEWS[1])
-    time = 1.0
+    time = FIRST_PULSE[-1] + settle
     found = []
     for index, slew in enumerate(slews):
         width = ramp(slew)
@@ -586,7 +595,8 @@ def clock_deck(cell, cell_ports, definition, load_pf, vdd, slews=SLEWS):
     data_ramp = ramp(SLEWS[1])
 
     # SOURCES
-    clock_points = [(0, 0), (0.2, 0), (0.25, vdd), (0.6, vdd), (0.65, 0)]
+    rise, high, fall, low = FIRST_PULSE
+    clock_points = [(0, 0), (rise, 0), (high, vdd), (fall, vdd), (low, 0)]
     data_points = {pin: [(0, vdd * levels[0][pin])] for pin in pins}
     current = dict(levels[0])
     for event in events:
@@ -629,6 +639,20 @@ def clock_deck(cell, cell_ports, definition, load_pf, vdd, slews=SLEWS):
 def stored_after(event):
     """Q's level at the end of an event's window."""
     return {0: 1, 1: 1, 2: 0, 3: 0, 4: 0, 5: 0}[event.number]
+
+
+def stored_before(event):
+    """Q's level at the start of an event's window: the last event's, or the 0 of the first pulse."""
+    return stored_after(dataclasses.replace(event, number=(event.number - 1) % len(CLOCK_STEPS)))
+
+
+def check_clock_levels(figures, events, vdd, output, where):
+    """Q at its rail at the start and at the end of each window of a CLK to Q deck."""
+    for event in events:
+        for name, level, moment in (("vstart", stored_before(event), "before"), ("vout", stored_after(event), "after")):
+            seen = figures[f"{name}_{event.name}"]
+            if abs(seen - vdd * level) > decks.SETTLED_SHARE * vdd:
+                raise SequentialError(f"{where}: {output} at {seen:.4g} V {moment} {event.name}, not {vdd * level:g} V")
 
 
 # CLEAR ARC
@@ -945,12 +969,9 @@ def characterise_cell(cell, definition, netlist, corner, runner, folder):
             continue
         _, load_index, events = key
         load = LOADS[load_index]
+        check_clock_levels(result.figures, events, vdd, output, f"deck {result.job.deck.name}")
         for event in events:
             figures = result.figures
-            expected = vdd * stored_after(event)
-            if abs(figures[f"vout_{event.name}"] - expected) > decks.SETTLED_SHARE * vdd:
-                raise SequentialError(f"deck {result.job.deck.name}: {output} at "
-                                      f"{figures[f'vout_{event.name}']:.4g} V after {event.name}, not {expected:g} V")
             energy = energy_pj(figures, Point(event.name, event.window), vdd, load, static_current)
             if event.q:
                 tables[f"cell_{event.q}"][event.index][load_index] = figures[f"delay_{event.name}"] * 1e9

@@ -154,18 +154,18 @@ The figures come from ``python -m char.compare --out doc/comparison.rst --run bu
      - 0.94
    * - Delay, X falling
      - ns
-     - 0.205
+     - 0.2052
      - 0.1678
      - 1.22
    * - Input capacitance, A
      - pF
      - 0.01272
-     - 0.004885
+     - 0.004891
      - 2.60
    * - Input capacitance, B
      - pF
-     - 0.01233
-     - 0.004648
+     - 0.01234
+     - 0.004654
      - 2.65
    * - Leakage
      - pW
@@ -174,13 +174,13 @@ The figures come from ``python -m char.compare --out doc/comparison.rst --run bu
      - 0.69
    * - Switching energy, A
      - pJ
-     - 0.01779
-     - 0.01147
-     - 1.55
+     - 0.01781
+     - 0.01153
+     - 1.54
    * - Switching energy, B
      - pJ
-     - 0.01724
-     - 0.0107
+     - 0.01725
+     - 0.01074
      - 1.61
 
 .. list-table:: ebp_mux2_1 beside sg13g2_mux2_1
@@ -199,17 +199,17 @@ The figures come from ``python -m char.compare --out doc/comparison.rst --run bu
    * - Delay, X rising
      - ns
      - 0.2015
-     - 0.2165
+     - 0.2167
      - 0.93
    * - Delay, X falling
      - ns
      - 0.1952
-     - 0.2354
+     - 0.2356
      - 0.83
    * - Input capacitance, A0
      - pF
      - 0.008274
-     - 0.003116
+     - 0.003115
      - 2.66
    * - Input capacitance, A1
      - pF
@@ -218,8 +218,8 @@ The figures come from ``python -m char.compare --out doc/comparison.rst --run bu
      - 1.80
    * - Input capacitance, S
      - pF
-     - 0.005686
-     - 0.00517
+     - 0.005685
+     - 0.00518
      - 1.10
    * - Leakage
      - pW
@@ -229,17 +229,17 @@ The figures come from ``python -m char.compare --out doc/comparison.rst --run bu
    * - Switching energy, A0
      - pJ
      - 0.01004
-     - 0.01646
+     - 0.01649
      - 0.61
    * - Switching energy, A1
      - pJ
      - 0.01004
-     - 0.01684
-     - 0.60
+     - 0.01687
+     - 0.59
    * - Switching energy, S
      - pJ
      - 0.01565
-     - 0.02551
+     - 0.02558
      - 0.61
 
 .. END char.compare

@@ -126,3 +126,8 @@ We keep here each finding of the design review of the first plan, of its second 
      - high
      - constraint runs last until the moving ramp ends, plus 1 ns
      - spec row removal_table
+   * - L2
+     - Liberty entries up to 12 % off: CLK to Q began off its rail, XOR edges before xn settled, holds stepped at 10 ps
+     - high
+     - settle and rail checks at each window, tighter ngspice tolerances on fast ramps
+     - spec rows clock_to_q_table, xor_arc_table and hold_table

@@ -3,7 +3,7 @@ import tomllib
 from pathlib import Path
 
 KEYS = {"cell", "kit_cell", "inputs", "supplies", "outputs"}
-OPTIONAL_KEYS = {"ff"}
+OPTIONAL_KEYS = {"ff", "inner"}
 FLIP_FLOP_KEYS = {"next_state", "clocked_on", "clear"}
 # The flip-flop's state as the kit's Liberty names it in its ff groups
 STATE = "IQ"
@@ -158,6 +158,11 @@ def load(path):
             raise CellDefinitionError(f"{path}: pin {STATE} takes the name of the flip-flop's state")
     if len(set(pins)) != len(pins):
         raise CellDefinitionError(f"{path}: a pin is named twice")
+    inner = data.get("inner", [])
+    if not isinstance(inner, list) or any(not isinstance(net, str) or not NAME.match(net) for net in inner):
+        raise CellDefinitionError(f"{path}: inner must be a list of net names")
+    if set(inner) & set(pins):
+        raise CellDefinitionError(f"{path}: inner names a pin")
 
     # FLIP-FLOP
     sequential = "ff" in data

@@ -74,12 +74,39 @@ def test_unsettled_output_fails_and_names_the_deck(fake_ngspice, tmp_path, port_
 def test_settled_limit(edge_index, seen, passes):
     arc = next(arc for arc in plan.arcs(XOR) if arc.pin == "A" and arc.state.dict() == {"B": 0})
     edge = decks.edges(plan.LOADS[0])[edge_index]
-    figures = {f"vout_{edge.name}": seen}
+    figures = {f"vout_{edge.name}": seen, f"vinner_xn_{edge.name}": 1.2 * edge_index}
     if passes:
         characterise.settled(arc, edge, figures, TYPICAL.vdd, XOR, "deck d.sp")
     else:
         with pytest.raises(characterise.CharacteriseError, match=f"deck d.sp: X at .* end of edge {edge.name}"):
             characterise.settled(arc, edge, figures, TYPICAL.vdd, XOR, "deck d.sp")
+
+
+# The keeper leaves xn a threshold under VDD after its input rises, so xn must be within 2 % of a rail,
+# 24 mV at 1.2 V, when each edge starts.
+@pytest.mark.parametrize("level, passes", [(1.2 - 0.023, True), (1.2 - 0.025, False), (0.023, True), (0.025, False),
+                                           (0.93 * 1.2, False)])
+def test_inner_net_limit(level, passes):
+    arc = next(arc for arc in plan.arcs(XOR) if arc.pin == "A" and arc.state.dict() == {"B": 1})
+    edge = decks.edges(plan.LOADS[0])[1]
+    figures = {f"vout_{edge.name}": 1.2, f"vinner_xn_{edge.name}": level}
+    if passes:
+        characterise.settled(arc, edge, figures, TYPICAL.vdd, XOR, "deck d.sp")
+    else:
+        with pytest.raises(characterise.CharacteriseError, match=f"deck d.sp: xn at .* off both rails, at the start "
+                                                                 f"of edge {edge.name}"):
+            characterise.settled(arc, edge, figures, TYPICAL.vdd, XOR, "deck d.sp")
+
+
+def test_arc_deck_reads_each_inner_net_as_each_edge_starts():
+    arc = next(arc for arc in plan.arcs(XOR) if arc.pin == "A")
+    text, edge_list, names = decks.transient("ebp_xor2_1", ["X", "A", "B", "VDD", "VSS"], arc, plan.LOADS[0], 1.2,
+                                             inner=XOR["inner"])
+    for edge in edge_list:
+        assert f".meas tran vinner_xn_{edge.name} find v(xdut.xn) at={edge.start:.6g}n" in text
+        assert f"vinner_xn_{edge.name}" in names
+    assert all(later.start - earlier.start >= earlier.ramp + decks.ARC_SETTLE_NS
+               for earlier, later in zip(edge_list, edge_list[1:]))
 
 
 # WORST OF SIDE STATES

@@ -172,6 +172,17 @@ def test_jobs_keep_the_reported_load_the_passive_arcs_and_leakage(tmp_path):
     assert sum(key[0] == "leakage" for key, _ in kept) == 1
 
 
+def test_only_our_side_reads_the_inner_nets(tmp_path):
+    from ebpcell.celldef import load
+    pair = {"ours": "ebp_xor2_1", "kit": "sg13g2_xor2_1", "definition": load(ROOT / "cells/ebp_xor2_1/cell.toml")}
+    for cell, reads in (("ebp_xor2_1", True), ("sg13g2_xor2_1", False)):
+        netlist = tmp_path / f"{cell}.spice"
+        netlist.write_text(f".subckt {cell} {PORTS[cell]}\n.ends\n")
+        found = compare.characterise.jobs(compare.side_definition(pair, cell), cell, netlist, CORNER, tmp_path / cell)
+        texts = [Path(job.deck).read_text() for key, job in found if key[0] == "arc"]
+        assert all(("v(xdut.xn)" in text) is reads for text in texts)
+
+
 # DOCUMENT
 def test_fill_replaces_only_the_marked_text(tmp_path):
     document = tmp_path / "comparison.rst"

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -147,3 +148,19 @@ def test_post_script_fails_on_bad_input(tmp_path, text, corner, arguments, messa
     assert run.returncode == 1
     assert message in run.stderr
     assert "error =" not in run.stdout
+
+
+# BENCHES AND THEIR ENTRIES
+def printed_names(bench):
+    text = (ROOT / f"benches/{bench}.sp").read_text()
+    cases = re.search(r"^foreach case (.+)$", text, re.M)
+    if cases:
+        return {f"hold_{name}" for name in cases.group(1).split()}
+    return {name for line in re.findall(r"^\s*print (.+)$", text, re.M) for name in line.split()} | \
+        set(re.findall(r'^\s*echo "(\w+?)_\{\$pulse\}_\{\$a\} = ', text, re.M))
+
+
+@pytest.mark.parametrize("bench", ["ser_hold", "ser_clock_load", "xor_settled"])
+def test_each_entry_reads_figures_that_its_deck_prints(bench):
+    names = {name for entry in liberty_error.ENTRIES[bench].values() for name in entry.figures}
+    assert names == printed_names(bench)

@@ -280,3 +280,60 @@ def test_hold_case_makes_its_edge_after_the_clock(rises):
         assert levels[-2:] == (["0", "1.2"] if rises else ["1.2", "0"])
         assert times[-1] == "{edge+tdata+dramp/2}"
         assert line.stored == 1 - item.stored
+
+
+# CLOCK TO Q DECK
+def test_first_storing_rise_waits_for_q_to_settle_after_the_first_pulse():
+    for load in (sequential.LOADS[0], sequential.LOADS[-1]):
+        events, _ = sequential.clock_events(load)
+        settle = decks.SETTLE_NS + decks.SETTLE_NS_PER_PF * load
+        assert events[0].start >= sequential.FIRST_PULSE[-1] + settle
+
+
+def settled_clock_figures(events, vdd=1.2):
+    figures = {}
+    for event in events:
+        figures[f"vstart_{event.name}"] = vdd * sequential.stored_before(event)
+        figures[f"vout_{event.name}"] = vdd * sequential.stored_after(event)
+    return figures
+
+
+def test_settled_clock_deck_passes():
+    events, _ = sequential.clock_events(sequential.LOADS[-1])
+    sequential.check_clock_levels(settled_clock_figures(events), events, 1.2, "Q", "deck c.sp")
+
+
+# Into 0.3 pF at typical the first storing rise once started with Q still at 0.108 V, 9 % of VDD.
+@pytest.mark.parametrize("name, level, moment", [("vstart", 0.108, "before"), ("vstart", 0.025, "before"),
+                                                 ("vout", 1.2 - 0.025, "after")])
+def test_clock_deck_off_its_rail_fails(name, level, moment):
+    events, _ = sequential.clock_events(sequential.LOADS[-1])
+    figures = settled_clock_figures(events)
+    figures[f"{name}_{events[0].name}"] = level
+    with pytest.raises(sequential.SequentialError, match=f"deck c.sp: Q at .* V {moment} {events[0].name}, not"):
+        sequential.check_clock_levels(figures, events, 1.2, "Q", "deck c.sp")
+
+
+def test_clock_deck_just_inside_its_rail_passes():
+    events, _ = sequential.clock_events(sequential.LOADS[-1])
+    figures = settled_clock_figures(events)
+    figures[f"vstart_{events[0].name}"] = 0.023
+    sequential.check_clock_levels(figures, events, 1.2, "Q", "deck c.sp")
+
+
+def test_level_before_each_event_is_the_last_one_after():
+    events, _ = sequential.clock_events(sequential.LOADS[0])
+    assert sequential.stored_before(events[0]) == 0
+    for earlier, later in zip(events, events[1:]):
+        assert sequential.stored_before(later) == sequential.stored_after(earlier)
+
+
+@pytest.mark.parametrize("kind, data_slew, clock_slew, fine", [
+    ("hold", 0.0186, 2.5074, True), ("keep", 0.0186, 0.0186, True), ("hold", 0.51636, 0.0186, False),
+    ("hold", 2.5074, 2.5074, False), ("setup", 0.0186, 0.0186, False)])
+def test_hold_with_a_fast_data_ramp_tightens_the_error_control(kind, data_slew, clock_slew, fine):
+    ports = decks.ports(SCHEMATIC, "ebp_ser2_1")
+    text, _ = sequential.search_deck("ebp_ser2_1", ports, SERIALISER, kind, case("D0", False, D1=0, S=0),
+                                     data_slew, clock_slew, (-0.1, 0.0), 1.2)
+    assert (f".option method=gear {sequential.FINE_OPTIONS}\n" in text) is fine
+    assert ".option method=gear\n" in text or fine

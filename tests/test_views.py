@@ -60,6 +60,8 @@ def test_serialiser_definition_holds_its_flip_flop():
     ("ebp_ffunknown", r"unknown keys \['preset'\] in \[ff\]"),
     ("ebp_garblednext", "next_state: cannot read"),
     ("ebp_garbledclock", "clocked_on: cannot read 'CLK&S'"),
+    ("ebp_innerpin", "inner names a pin"),
+    ("ebp_innerword", "inner must be a list of net names"),
 ])
 def test_bad_definition_fails(case, message):
     with pytest.raises(CellDefinitionError, match=message):

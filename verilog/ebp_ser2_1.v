@@ -14,9 +14,9 @@ module ebp_ser2_1 (Q, D0, D1, S, CLK);
 
   specify
     (CLK => Q) = (0.2528, 0.2623);
-    $setuphold(posedge CLK, D0, 0.2175, -0.1067);
-    $setuphold(posedge CLK, D1, 0.2132, -0.1051);
-    $setuphold(posedge CLK, S, 0.1946, -0.0694);
+    $setuphold(posedge CLK, D0, 0.2175, -0.1057);
+    $setuphold(posedge CLK, D1, 0.2132, -0.1035);
+    $setuphold(posedge CLK, S, 0.1946, -0.0684);
   endspecify
 
 endmodule

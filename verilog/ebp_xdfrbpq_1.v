@@ -18,8 +18,8 @@ module ebp_xdfrbpq_1 (Q, A, B, CLK, RESET_B);
   specify
     (CLK => Q) = (0.2603, 0.2577);
     (RESET_B => Q) = (0.2335, 0.2335);
-    $setuphold(posedge CLK, A, 0.2177, -0.0817);
-    $setuphold(posedge CLK, B, 0.2806, -0.1284);
+    $setuphold(posedge CLK, A, 0.2177, -0.0812);
+    $setuphold(posedge CLK, B, 0.2806, -0.1279);
     $recrem(posedge RESET_B, posedge CLK, -0.0796, 0.2033);
   endspecify
 

@@ -41,6 +41,7 @@ Each cells/<cell>/cell.toml names the cell's pins, its Liberty functions and the
 | inputs, supplies | pin names |
 | [outputs] | each output's function of the inputs, or of IQ in a sequential cell |
 | [ff] | next_state and clocked_on, and clear where the cell has an asynchronous clear, as in the kit's flip-flops |
+| inner | internal nets that the characteriser reads at the start of each edge, as xn of ebp_xor2_1 |
 
 A sequential cell has an [ff] table, and its outputs read the stored state IQ. clocked_on and clear are one input each, written `CLK` or `!RESET_B`, and next_state is a function of the inputs. ebp_ser2_1 has `kit_cell = ["sg13g2_mux2_1", "sg13g2_dfrbpq_1"]`, the pair that it replaces. char.compare takes only cells with one kit cell. The characteriser and the tour take sequential cells as described below.
 
@@ -83,7 +84,7 @@ A and B of ebp_xor2_1 and A0 and A1 of ebp_mux2_1 enter on diffusion, since they
 | pin | fF | kit pin | fF |
 | --- | --- | --- | --- |
 | ebp_xor2_1 A | 12.7 | sg13g2_xor2_1 A | 4.9 |
-| ebp_xor2_1 B | 12.3 | sg13g2_xor2_1 B | 4.6 |
+| ebp_xor2_1 B | 12.3 | sg13g2_xor2_1 B | 4.7 |
 | ebp_mux2_1 A0 | 8.3 | sg13g2_mux2_1 A0 | 3.1 |
 | ebp_mux2_1 A1 | 7.4 | sg13g2_mux2_1 A1 | 4.1 |
 
@@ -105,6 +106,7 @@ We keep the kit's conventions so that our cells sit beside sg13g2_stdcell in one
 - The tables are 7 x 7 on the kit's input slews (0.0186 to 2.5074 ns) and loads (0.001 to 0.3 pF), in ns, pF, pJ and pW.
 - The input edge is a straight ramp whose 20 % to 80 % time is the table's slew.
 - Each transient holds one input in one side state at one load, and carries a rise and a fall edge for each of the seven slews.
+- Each edge has 1.5 ns plus 20 ns/pF to settle before the next one starts. The keeper of ebp_xor2_1 takes the longest, since it lifts xn the last threshold to VDD. Each inner net of cell.toml must be within 2 % of VDD of a rail when an edge starts, and the output at its end.
 
 Every side state is simulated at every grid point. States of one sense whose delays stay within 5 % of each other share a table, which keeps the slowest. Otherwise each state gets a `when` arc of its own, and a default arc beside them keeps the slowest of all, so that STA sees the slowest state for setup and the fastest for hold. The XOR arcs come out as the kit writes sg13g2_xor2_1, one positive and one negative unate arc per input beside a non-unate default.
 
@@ -121,7 +123,7 @@ char/sequential.py characterises a cell with an [ff] table on the same extracted
 
 | figure | how it is measured |
 | --- | --- |
-| CLK to Q | 7 x 7 on CLK slew and load. For each CLK slew one transient stores 1, stores 0 and then keeps 0, with the data set in a quiet slot before each storing rise |
+| CLK to Q | 7 x 7 on CLK slew and load. For each CLK slew one transient stores 1, stores 0 and then keeps 0, with the data set in a quiet slot before each storing rise. A short CLK pulse stores 0 first, and the first edge waits the window's settle time after it. Q must be within 2 % of VDD of its rail at the start and at the end of each window |
 | internal energy | Q's from the storing rises, CLK's from the rise that keeps Q and from the falls, as for the combinational cells |
 | setup, hold | 3 x 3 on 0.0186, 0.51636 and 2.5074 ns of data and CLK slew, into 0.0234 pF. Setup is the smallest data-to-clock time, 50 % to 50 %, at which Q has crossed 50 % by 1.1 times the settled CLK to Q and ends within 0.1 VDD of its rail. Hold is the smallest time from the edge to a data edge at which the edge still stores the level before it, with Q changing at the edge and with Q at that level already. As in Liberty, the rise table of a hold is for data that rises after CLK. Each data pin's edge is taken in every side state of the other data pins that moves the next state, and the largest requirement is kept |
 | min_pulse_width | the narrowest CLK high or low pulse, 50 % to 50 %, that stores either level over the other by the same test, the longer of the two, at the three CLK slews. A pulse narrower than its ramps turns at the height they meet |
@@ -131,7 +133,7 @@ char/sequential.py characterises a cell with an [ff] table on the same extracted
 | recovery, removal | 3 x 3 on RESET_B and CLK slew, on the setup grid and load. Recovery is the smallest time from RESET_B rising to the CLK edge at which the edge still stores 1 by the setup test. Removal is the smallest time from the edge to RESET_B rising at which Q stays at 0, judged as a hold that keeps its level. Each is taken in every data state that stores 1, once after a CLK pulse under the clear and once with the clear and a low CLK held from the start, and the largest requirement is kept. The held start leaves the latches' stack nodes otherwise charged and can need the longer removal. Both are rise tables, since RESET_B releases by rising |
 | min_pulse_width on RESET_B | the narrowest RESET_B low pulse, 50 % to 50 %, that clears a stored 1, with Q ending as near VSS as setup's test asks, at the three RESET_B slews. The pulse is taken with CLK low and with CLK high, where it must also force the master, and the longer is kept |
 
-Each constraint search runs in one ngspice session. It measures the settled CLK to Q, checks that the bracket's upper end passes and its lower end fails, moves the bracket at most four times, and halves it to 1 ps. A run of a setup, hold, recovery or removal lasts until the moving pin's ramp has ended and Q has had 1 ns after it, and Q's last level is read there, since a 2.5074 ns ramp still moves long after the CLK edge. The first grid point starts from a wide bracket, and every other one from 0.05 ns either side of what its finished neighbours foretell. A bracket that never holds the answer stops the run with the deck's name, and nothing is written.
+Each constraint search runs in one ngspice session. It measures the settled CLK to Q, checks that the bracket's upper end passes and its lower end fails, moves the bracket at most four times, and halves it to 1 ps. A hold search at the 0.0186 ns data slew runs with ngspice's reltol at 1e-4 and trtol at 1, since at the defaults the 10 ps step left those holds up to 3 ps short. A run of a setup, hold, recovery or removal lasts until the moving pin's ramp has ended and Q has had 1 ns after it, and Q's last level is read there, since a 2.5074 ns ramp still moves long after the CLK edge. The first grid point starts from a wide bracket, and every other one from 0.05 ns either side of what its finished neighbours foretell. A bracket that never holds the answer stops the run with the deck's name, and nothing is written.
 
 Cases that share a table, its side states and for hold both Q changing and Q kept, are not all searched. At each grid point one is searched, the one with the largest requirement at the last point, and each other case runs once at its answer. A case that fails there is searched from that answer upwards, so the table keeps the largest requirement of all, as a search of each would give. The two stored levels of a pulse width are taken the same way.
 
@@ -171,6 +173,9 @@ The decks under benches/ are [[bench]] entries of signoff/ebpcell.toml, and sign
 | xdff_recovery.sp, xdff_kit_recovery.sp | RESET_B released at a search time before a CLK rise that stores 1, for ebp_xdfrbpq_1 and for sg13g2_dfrbpq_1 | none, read by char.compare_xdff |
 | ser_race.sp | Q of ebp_ser2_1 off its stored rail, from D0 or S flipping in the middle of CLK's high phase through the CLK fall to the next rise, at CLK slews of 0.0186 and 2.5074 ns | slice_clock_race |
 | slice_reset.sp | Q of ebp_xdfrbpq_1 above 0 from the release of RESET_B, with CLK high and with CLK low after an edge that stored 1, until the next CLK rise | slice_reset, once ebp_xdfrbpq_1 is in the library |
+| ser_hold.sp | holds of ebp_ser2_1, D0 and S falling at data and CLK slews of 0.0186 ns and D1 rising under a 2.5074 ns CLK, in every side state with Q changing and with Q kept, searched to 0.1 ps, beside each corner's Liberty by benches/liberty_error.py | hold_table |
+| ser_clock_load.sp | CLK to Q of ebp_ser2_1 into 0.3 pF at a CLK slew of 0.0186 ns, each edge of Q from a Q settled at the other rail, beside each corner's Liberty by benches/liberty_error.py | clock_to_q_table |
+| xor_settled.sp | X of ebp_xor2_1 rising as A or B falls with the other input at 1, 0.0186 ns into 0.001 pF, 20 ns after the input rose, beside each corner's Liberty by benches/liberty_error.py | xor_arc_table |
 | xdff_removal.sp | removal of ebp_xdfrbpq_1 at a RESET_B slew of 2.5074 ns and a CLK slew of 0.0186 ns, searched to 1 ps with Q judged 2 ns after the latest release of the search has ended, beside each corner's Liberty by benches/liberty_error.py | removal_table |
 | pt_path.sp | each edge's delay from a 0.0966 ns ramp through sg13g2_buf_1 and a diffusion input of ebp_xor2_1 or ebp_mux2_1 into four sg13g2_inv_1, beside OpenSTA's on the kit's Liberty and ours by benches/pt_path_error.py | pt_path_error |
 
