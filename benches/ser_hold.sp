@@ -13,9 +13,10 @@
 
 * TIMES
 * A fast CLK pulse at 0.5 to 1 ns stores the data's first levels, the data take their second levels at
-* 1.5 ns, and the CLK rise whose ramp starts at 3.5 ns stores them. With the ramp at 2 ns, 0.5 ns after the
-* data and under twice the setup at ss and 125 C, D0's hold came out 11 ps larger. The moving pin then takes its third
+* 1.5 ns, and the CLK rise whose ramp starts near 3.5 ns stores them. The moving pin then takes its third
 * level hold after that rise, 50 % to 50 %, and the rise must still have stored the second levels' Q.
+* The data settle 2 ns before the ramp. With 0.5 ns, under twice the setup at ss and 125 C, D0's hold came
+* out 11 ps larger.
 .param clock_ramp=0.031n
 .param edge={3.5013n+clock_ramp/2}
 .param hold=0

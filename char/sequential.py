@@ -361,20 +361,19 @@ def search_deck(cell, cell_ports, definition, kind, case, data_slew, clock_slew,
         moving = [f"let check = {line.edge:.6g}e-9 + ${value} + {PUSH_OUT}*$delay", 'set checkt = "$&check"'] \
             if kind == "low" else []
         if line.moves is None:
-            return [f"alterparam tdata = ${value}", "reset", tran, *moving,
-                    f"meas tran qcheck find v({output}) at=$checkt",
-                    f"meas tran qend find v({output}) at={line.stop - 0.02:.6g}n",
-                    f"let good = {test}", 'set good = "$&good"', "destroy all"]
-        # The run lasts until the moving pin's ramp has ended and Q has settled after it, and Q is judged
-        # there. A slow ramp that started late still leaves the cell part-way when the fixed stop comes.
-        sign = "+" if line.moves > 0 else "-"
-        return [f"alterparam tdata = ${value}", "reset",
-                f"let finish = {line.edge:.6g}e-9 {sign} ${value} + {(data_ramp / 2 + SETTLE_NS) * 1e-9:.6e}",
-                f"if finish lt {line.stop * 1e-9:.6e}", f"  let finish = {line.stop * 1e-9:.6e}", "end",
-                "let last = finish - 2e-11", 'set finish = "$&finish"', 'set last = "$&last"',
-                f"tran 1p $finish 0 {MAX_STEP_PS}p", *moving,
+            timing, last = [tran], f"{line.stop - 0.02:.6g}n"
+        else:
+            # The run lasts until the moving pin's ramp has ended and Q has settled after it, and Q is
+            # judged there. A slow ramp that started late still leaves the cell part-way at the fixed stop.
+            sign = "+" if line.moves > 0 else "-"
+            timing = [f"let finish = {line.edge:.6g}e-9 {sign} ${value} + {(data_ramp / 2 + SETTLE_NS) * 1e-9:.6e}",
+                      f"if finish lt {line.stop * 1e-9:.6e}", f"  let finish = {line.stop * 1e-9:.6e}", "end",
+                      "let last = finish - 2e-11", 'set finish = "$&finish"', 'set last = "$&last"',
+                      f"tran 1p $finish 0 {MAX_STEP_PS}p"]
+            last = "$last"
+        return [f"alterparam tdata = ${value}", "reset", *timing, *moving,
                 f"meas tran qcheck find v({output}) at=$checkt",
-                f"meas tran qend find v({output}) at=$last",
+                f"meas tran qend find v({output}) at={last}",
                 f"let good = {test}", 'set good = "$&good"', "destroy all"]
 
     def indent(block, depth):
