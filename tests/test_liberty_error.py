@@ -156,11 +156,14 @@ def printed_names(bench):
     cases = re.search(r"^foreach case (.+)$", text, re.M)
     if cases:
         return {f"hold_{name}" for name in cases.group(1).split()}
-    return {name for line in re.findall(r"^\s*print (.+)$", text, re.M) for name in line.split()} | \
-        set(re.findall(r'^\s*echo "(\w+?)_\{\$pulse\}_\{\$a\} = ', text, re.M))
+    starts = re.search(r"^foreach pulse (.+)$", text, re.M)
+    if starts:
+        states = re.search(r"^\s*foreach a (.+)$", text, re.M).group(1).split()
+        return {f"removal_{pulse}_{a}" for pulse in starts.group(1).split() for a in states}
+    return {name for line in re.findall(r"^\s*print (.+)$", text, re.M) for name in line.split()}
 
 
-@pytest.mark.parametrize("bench", ["ser_hold", "ser_clock_load", "xor_settled"])
+@pytest.mark.parametrize("bench", ["xdff_removal", "ser_hold", "ser_clock_load", "xor_settled"])
 def test_each_entry_reads_figures_that_its_deck_prints(bench):
     names = {name for entry in liberty_error.ENTRIES[bench].values() for name in entry.figures}
     assert names == printed_names(bench)
